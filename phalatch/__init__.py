@@ -1,0 +1,3 @@
+"""Matched layout primitives and StrongARM latches for IHP SG13G2."""
+
+__version__ = "0.1.0"
