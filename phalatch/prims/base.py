@@ -1,0 +1,105 @@
+"""The Primitive result and the parameter checks the primitives share."""
+
+from typing import NamedTuple
+
+import klayout.db as kdb
+
+from phalatch import devices, kit
+from phalatch.prims import geometry as geo
+from phalatch.prims.geometry import Canvas, Pin  # noqa: F401 (part of the API)
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class Primitive(NamedTuple):
+    cell: kdb.Cell
+    netlist: str
+    pins: list
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def on_grid(value):
+    return abs(value / geo.GRID - round(value / geo.GRID)) < 1e-6
+
+
+def check_common(kind, w, l, nf):
+    if kind not in MODELS:
+        raise ParameterError(f"device: '{kind}' is not one of {', '.join(MODELS)}")
+    if not isinstance(nf, int) or nf < 1:
+        raise ParameterError(f"nf: {nf!r} must be a whole number of fingers, 1 or more")
+    try:
+        kit.check_device(MODELS[kind], w, l)
+    except ValueError as error:
+        raise ParameterError(str(error)) from None
+    finger = w / nf
+    if finger < kit.W_MIN_UM - 1e-9:
+        raise ParameterError(f"w: {w} um over {nf} fingers gives {finger:.4g} um a finger, "
+                             f"under the kit's {kit.W_MIN_UM} um")
+    if not on_grid(finger):
+        raise ParameterError(f"w: {w} um over {nf} fingers gives {finger:.4g} um, off the {geo.GRID} um grid")
+    # The kit's PCell leaves out contacts on narrow fingers off a 10 nm step
+    if finger < 0.3 and abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+        raise ParameterError(f"w: a finger under 0.3 um must be a multiple of 0.01 um, got {finger:.4g} um")
+
+
+def check_pattern(pattern, nf):
+    if not pattern or any(letter not in "ABD" for letter in pattern):
+        raise ParameterError(f"pattern: '{pattern}' may hold only the letters A, B and D")
+    units = pattern.count("A")
+    if units == 0 or units != pattern.count("B"):
+        raise ParameterError(f"pattern: '{pattern}' needs as many A units as B units, at least one each")
+    if nf % units:
+        raise ParameterError(f"nf: {nf} fingers do not divide among the {units} units of each device "
+                             f"in '{pattern}'; use a multiple of {units}")
+    return units
+
+
+def check_dummies(dummies):
+    if not isinstance(dummies, int) or dummies < 0 or dummies > 4:
+        raise ParameterError(f"dummies: {dummies!r} must be a whole number from 0 to 4")
+
+
+def um(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def request(kind, w, l, ng):
+    return devices.Request.make(kind, w=um(w), l=um(l), ng=str(ng))
+
+
+def new_cell(layout, name):
+    if layout is None:
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+    if layout.has_cell(name):
+        raise ParameterError(f"name: the layout already has a cell '{name}'")
+    return Canvas(layout, layout.create_cell(name))
+
+
+def device_cells(layout, requests, cache=None):
+    cache = cache or devices.default_cache()
+    unique = list(dict.fromkeys(requests))
+    cache.evaluate(unique)
+    return {item: cache.load(layout, item) for item in unique}
+
+
+def device_line(name, drain, gate, source, body, kind, w, l, nf):
+    return f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} w={um(w)} l={um(l)} ng={nf}"
+
+
+def subckt(name, ports, lines):
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""])
+
+
+def label_pins(canvas, pins):
+    """One label for each pin name, on the first shape that carries it."""
+    seen = set()
+    for pin in pins:
+        if pin.name in seen:
+            continue
+        seen.add(pin.name)
+        canvas.label(pin.layer, pin.name, pin.box)

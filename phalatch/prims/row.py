@@ -1,0 +1,164 @@
+"""One row of PCell devices on a common pitch, wired to Metal2 tracks."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from phalatch.prims import geometry as geo
+
+
+@dataclass
+class Unit:
+    letter: str                 # A or B for a matched device, D for a dummy, S for a switch
+    cell: kdb.Cell
+    nets: dict                  # terminal (D, G, S) to net
+    x: float = 0.0
+    activ: kdb.DBox = None
+    columns: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+@dataclass
+class Track:
+    name: str
+    net: str
+    y: float
+    box: kdb.DBox = None
+
+
+def _device_geometry(canvas, cell):
+    dbu = canvas.layout.dbu
+
+    def boxes(name):
+        found = set()
+        for shape in cell.each_shape(canvas.layer(name)):
+            if shape.is_box():
+                found.add(shape.box.to_dtype(dbu))
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    activ = kdb.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(dbu)
+    columns = [box for box in boxes("Metal1") if box.bottom <= activ.bottom + 1e-6 and box.top >= activ.top - 1e-6]
+    gates = [box for box in boxes("GatPoly") if box.bottom < activ.bottom and box.top > activ.top]
+    if activ.empty() or not columns or not gates:
+        raise ValueError(f"device cell {cell.name} has no Activ, contact columns or gates")
+    return activ, columns, gates
+
+
+class Row:
+    """Units placed left to right with their Metal2 tracks below and above."""
+
+    def __init__(self, canvas, kind, units, below, above, link_margin=0.0):
+        self.canvas = canvas
+        self.kind = kind
+        self.units = units
+        self.link_margin = link_margin
+        self._place()
+        top = max(unit.activ.top for unit in units)
+        self.top = top
+        self.below = [Track(name, net, -(geo.FIRST_TRACK_BELOW + index * geo.TRACK_PITCH))
+                      for index, (name, net) in enumerate(below)]
+        self.above = [Track(name, net, top + geo.FIRST_TRACK_ABOVE + index * geo.TRACK_PITCH)
+                      for index, (name, net) in enumerate(above)]
+
+    # placement
+    def _place(self):
+        x = 0.0
+        for unit in self.units:
+            activ, columns, gates = _device_geometry(self.canvas, unit.cell)
+            unit.x = geo.snap(x - activ.left)
+            shift = kdb.DVector(unit.x, 0)
+            unit.activ = activ.moved(shift)
+            unit.columns = [box.moved(shift) for box in columns]
+            unit.gates = [box.moved(shift) for box in gates]
+            self.canvas.cell.insert(kdb.DCellInstArray(unit.cell.cell_index(), kdb.DTrans(unit.x, 0)))
+            x = unit.activ.right + geo.UNIT_GAP
+
+    @property
+    def left(self):
+        return self.units[0].activ.left
+
+    @property
+    def right(self):
+        return self.units[-1].activ.right
+
+    def track(self, net, side):
+        for track in (self.below if side == "below" else self.above):
+            if track.net == net:
+                return track
+        raise KeyError(f"no {side} track carries net {net}")
+
+    # wiring
+    def draw(self):
+        for unit in self.units:
+            if unit.letter == "D":
+                self._draw_dummy(unit)
+            else:
+                self._draw_columns(unit)
+                self._draw_gate(unit, self.track(unit.nets["G"], "above").y)
+        self._draw_tracks()
+        if self.kind == "pmos":
+            self._draw_implants()
+
+    def _draw_columns(self, unit):
+        for index, column in enumerate(unit.columns):
+            net = unit.nets["S"] if index % 2 == 0 else unit.nets["D"]
+            self._drop(column, self.track(net, "below").y)
+
+    def _drop(self, column, y):
+        centre = column.center().x
+        self.canvas.box("Metal1", column.left, y, column.right, column.bottom + 0.01)
+        self.canvas.via1(centre, y)
+
+    def _gate_bar(self, unit):
+        """Poly bar over the finger ends with one contact on each finger."""
+        top = unit.activ.top
+        centres = [gate.center().x for gate in unit.gates]
+        left = min(unit.gates[0].left, centres[0] - 0.15)
+        right = max(unit.gates[-1].right, centres[-1] + 0.15)
+        self.canvas.box("GatPoly", left, top + geo.GATE_BAR_LOW - 0.01, right, top + geo.GATE_BAR_HIGH)
+        contact_y = top + geo.GATE_CONT_LOW + geo.CONT / 2
+        for centre in centres:
+            self.canvas.contact(centre, contact_y)
+        low = top + geo.GATE_CONT_LOW
+        self.canvas.box("Metal1", centres[0] - geo.CONT / 2 - 0.05, low, centres[-1] + geo.CONT / 2 + 0.05, low + geo.CONT)
+        return centres, low + geo.CONT
+
+    def _draw_gate(self, unit, track_y):
+        centres, bar_top = self._gate_bar(unit)
+        x = centres[len(centres) // 2]
+        self.canvas.box("Metal1", x - geo.M1_WIDTH / 2, bar_top - 0.05, x + geo.M1_WIDTH / 2, track_y)
+        self.canvas.via1(x, track_y)
+
+    def _draw_dummy(self, unit):
+        """Gate, source and drain of a dummy tied to the body track."""
+        centres, bar_top = self._gate_bar(unit)
+        first, last = unit.columns[0], unit.columns[-1]
+        self.canvas.box("Metal1", first.left, first.bottom, last.right, bar_top)
+        self._drop(first, self.track(unit.nets["S"], "below").y)
+
+    def _draw_tracks(self):
+        left = self.left - self.link_margin - 0.1
+        right = self.right + self.link_margin + 0.1
+        half = geo.TRACK_WIDTH / 2
+        for track in self.below + self.above:
+            track.box = self.canvas.box("Metal2", left, track.y - half, right, track.y + half)
+
+    def _draw_implants(self):
+        self.canvas.box("pSD", self.left - 0.18, -0.30, self.right + 0.18, self.top + 0.30)
+        self.canvas.box("NWell", self.left - 0.31, -0.31, self.right + 0.31, self.top + 0.31)
+
+    def link(self, side, net_below, net_above):
+        """Metal1 riser beyond one end of the row from a lower track to an upper one."""
+        x = self.left - self.link_margin / 2 if side == "left" else self.right + self.link_margin / 2
+        low = self.track(net_below, "below").y
+        high = self.track(net_above, "above").y
+        self.canvas.box("Metal1", x - geo.M1_WIDTH / 2, low, x + geo.M1_WIDTH / 2, high)
+        self.canvas.via1(x, low)
+        self.canvas.via1(x, high)
+
+    def pins(self):
+        from phalatch.prims.base import Pin
+        return [Pin(track.name, "Metal2", track.box, track.net) for track in self.below + self.above]
+
+    def bbox(self):
+        return self.canvas.cell.dbbox()
