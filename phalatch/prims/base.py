@@ -75,6 +75,8 @@ def new_cell(layout, name):
     if layout is None:
         layout = kdb.Layout()
         layout.dbu = 0.001
+        # a Cell does not hold its Layout alive, so hand the new layout to KLayout's side
+        layout._unmanage()
     if layout.has_cell(name):
         raise ParameterError(f"name: the layout already has a cell '{name}'")
     return Canvas(layout, layout.create_cell(name))

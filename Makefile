@@ -1,0 +1,42 @@
+# phalatch: layouts, netlists, tests and sign-off
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+PYTHON ?= python3
+VARIANT ?= 9t
+BUILD := build/strongarm_$(VARIANT)
+
+.PHONY: help setup all layout prims test signoff clean
+
+help:
+	@echo "make setup            install the package and its test tools"
+	@echo "make all              build every layout and netlist"
+	@echo "make layout           build the latch (VARIANT=9t) into build/strongarm_<variant>/"
+	@echo "make prims            draw one instance of each primitive into build/prims/"
+	@echo "make test             run the tests"
+	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
+	@echo "make clean            remove build/"
+
+setup:
+	$(PYTHON) -m pip install -e .[test]
+
+all: layout prims
+
+layout:
+	$(PYTHON) -m phalatch.cli block strongarm --variant $(VARIANT)
+
+prims:
+	$(PYTHON) -m phalatch.cli prim pair --device nmos --w 4 --l 0.3 --nf 2 --sources split
+	$(PYTHON) -m phalatch.cli prim xcouple --device pmos --w 1 --l 0.2 --nf 2
+	$(PYTHON) -m phalatch.cli prim switch --device nmos --w 6 --l 0.13 --nf 4
+	$(PYTHON) -m phalatch.cli prim ring --kind ptap --width 6 --height 4
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: layout
+	signoff run signoff/strongarm.toml -D variant=$(VARIANT)
+
+clean:
+	rm -rf build
