@@ -1,0 +1,222 @@
+Design review
+=============
+
+The plan for the phalatch latches was reviewed once, and the review made ten
+findings (R1 to R10). The table below gives each finding with its fix and the
+test or sign-off run that covers it in the repository today.
+
+Where a test or run does not exist yet, the table says so and names the row of
+``signoff/pending`` that keeps it open, where there is one. A row leaves that
+file only when what it names is built and passing.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - If reset brings A back only to within 1% of VDD, the node that fell
+       starts the next decision about 10.8 mV low at 1.08 V. Divided by the
+       amplification gain, this is 1.4 mV at the input at ss_cold (gain about
+       8) and some 10 mV at ff_hot (gain near 1), so an input alternating
+       between +1 mV and -1 mV repeats the previous answer and the decisions
+       row fails.
+     - CT1 and CT2 are sized so that the residual divided by the gain stays
+       below 0.1 mV at every corner, which takes about eight time constants in
+       the 1 ns reset. The slowest reset corner is taken from the sweeps (ss_hot
+       is slower than ss_cold, because hole mobility falls faster than VTP at
+       125 C). The decide bench prints A minus A' at the end of each reset and
+       adds a +50 mV decision followed by a -1 mV one.
+     - Not built yet. The first sizing table (``first_table`` in
+       ``phalatch.sizing``) gives CT1 and CT2 1.0 um by 0.13 um, aimed at eight
+       time constants, but there is no sizing from the phases and no decide or
+       offset bench. The rows ``strongarm:spec:decisions``,
+       ``phalatch:sizing:phases`` and ``phalatch:bench:offset`` (for the
+       hysteresis at 500 MHz) track them.
+   * - R2
+     - high
+     - An input device at half width needs about 46 to 69 mV of input to
+       balance at tt. A ramp of ±25 mV never switches, so the run is void and
+       the fault is missed. The first offset plan also cost 64,000 decisions
+       (400 per sample, 40 samples, for the row and the fault in two variants).
+     - A coarse ramp over ±128 mV in 4 mV steps finds the switching point, and
+       a fine ramp of ±4 mV around it in 0.25 mV steps, up and down, gives the
+       offset and the hysteresis in 128 decisions. A ramp with no crossing is an
+       error in the post-processor.
+     - Not built yet. The half_width_input fault must fail
+       ``spec:offset_mean`` with a mean near 50 mV, and a post-processor test
+       must refuse a ramp that never crosses. The rows
+       ``phalatch:bench:offset``, ``strongarm:spec:offset_mean`` and
+       ``phalatch:fault:half_width_input`` track them.
+   * - R3
+     - high
+     - T7 is a triode switch in series with the stack, so doubling its L adds
+       only 15 to 30% to the delay (350 ps becomes 410 to 440 ps at ss_cold).
+       The 700 ps row fails only for a latch that is already slower than about
+       560 ps, and the design must not be slowed down to catch the fault.
+     - The delay row of the specification cannot be made to catch it. The
+       sizing prints the delay with the tail's L doubled beside the nominal
+       delay at every corner. The tail_l_doubled entry stays, and if it is not
+       caught, its miss is listed with both delays. A second entry,
+       tail_l_doubled_datasheet, must fail the datasheet's guaranteed delay,
+       which is a binding row of our own at the worst-corner figure plus a
+       stated margin.
+     - Not built yet. The rows ``phalatch:fault:tail_l_doubled``,
+       ``strongarm:spec:delay``, ``phalatch:sizing:phases`` (for the doubled
+       tail delay) and ``phalatch:view:datasheet`` (for the guaranteed delay)
+       track them.
+   * - R4
+     - high
+     - In the 9T latch T3 has its drain on B, its source on tail and its gate
+       on A'. Drawn as ``cross_coupled``, its gate would be tied to B', which
+       shorts A' to B' once the block routes A'. The 9T input pair and the 11T
+       NMOS pair need separate sources on B and B', and one shared source pin
+       would short them. Both variants would fail LVS.
+     - ``diff_pair`` and ``cross_coupled`` take ``sources="common"`` or
+       ``sources="split"``, and ``diff_pair`` brings its gates out as pins (GA
+       and GB). The 9T block draws T3 and T4 as a ``diff_pair`` with a common
+       source on tail and wires its gates to A' and A itself
+       (``phalatch.blocks.strongarm``).
+     - The LVS check of the strongarm-9t sign-off run
+       (``signoff/strongarm.toml``) compares the 9T layout with its
+       schematic. ``test_diff_pair_netlist`` and ``test_cross_coupled_netlist``
+       in ``tests/test_prims.py`` draw each pair with common and with split
+       sources and check every device terminal in its netlist against the pins
+       and the drawn contacts, vias and gates. ``make prims`` draws a
+       ``diff_pair`` with split sources, but the primitives have no sign-off
+       run yet (``prims:lvs``). The 11T is not built yet
+       (``phalatch:block:strongarm_11t``).
+   * - R5
+     - high
+     - The machine sets ``PDK=sky130A``. The kit's ``.spiceinit`` loads
+       ``psp103.osdi`` from under ``$PDK_ROOT/$PDK``, which does not exist for
+       sky130A, so every deck we run ourselves would stop on an unknown model.
+       The kit's xschemrc also follows ``$PDK``.
+     - ``Kit.env()`` in ``phalatch.kit`` sets ``PDK=ihp-sg13g2`` for every
+       ngspice deck, xschem netlist and PCell evaluation we run, and the Makefile exports
+       ``PDK=ihp-sg13g2``. The CI script is not written yet.
+     - ``test_operating_point_under_foreign_pdk`` in ``tests/test_spice.py``
+       runs a one-transistor sg13_lv_nmos deck with ``PDK=sky130A`` in the
+       parent environment and expects an operating point.
+       ``test_env_overrides_foreign_kit`` in ``tests/test_kit.py`` checks
+       ``Kit.env()`` itself. A test that netlists a schematic through
+       ``phalatch.blocks.schematic`` and finds sg13_lv_nmos is not built yet,
+       and no pending row names it.
+   * - R6
+     - high
+     - With the first sizes the offset at tt is 2.9 mV from the input pair,
+       2.5 mV from the PMOS pair and 1.5 to 3.1 mV from the NMOS pair, 4.2 to
+       5.0 mV together, and a sigma from 40 samples is itself uncertain by about
+       11%. By charge count the 9T draws 102 to 115 fJ at ff_hot and the 11T,
+       which discharges B and B' fully, 144 to 157 fJ against 120 fJ. The input
+       pair's 31 fF behind 2 kOhm gives about 80 mV of kickback against 20 mV.
+     - The sizing closes offset, energy, delay and kickback together for each
+       variant with every term, and prefers a higher amplification gain to more
+       latch area. A row that analysis and three recorded attempts show to be
+       out of reach for a variant stays listed with its best figure.
+     - Not built yet. The energy bench at ff_hot for both variants is to be
+       compared with the sizing's tally, and a Monte Carlo run is to put
+       mismatch on one pair at a time. The rows ``phalatch:sizing:phases``,
+       ``strongarm:spec:energy``, ``strongarm:spec:offset_sigma``,
+       ``phalatch:bench:kickback`` and ``phalatch:block:strongarm_11t`` track
+       them.
+   * - R7
+     - medium
+     - A patch that halves an input device of the 9T sizing also runs in the
+       11T run, where it changes nothing, so the fault is missed there. Both
+       variants name their top cell strongarm, so ``signoff extract`` writes
+       one file and the characterisation reads whichever variant came last.
+     - Patch paths carry ``$variant``, and each variant's extraction is kept
+       as ``build/extracted/strongarm_$variant.spice``.
+     - Only the 9T exists. The one fault entered, shorted_output, patches the
+       block code that both variants share (``phalatch/blocks/strongarm.py``),
+       so it plants in either variant's run and its path needs no variant.
+       The variant patches and the separate extraction files are not built
+       yet (``phalatch:fault:half_width_input``,
+       ``phalatch:block:strongarm_11t``), and neither is the characterisation
+       test that counts the transistors of each netlist it reads
+       (``phalatch:cace:datasheet``).
+   * - R8
+     - medium
+     - The plan gave four sign-off runs 32 minutes on 2 cores and did not count
+       the benches. At 30 to 90 ms per decision on an extracted latch, the
+       first offset plan alone needed 32 to 96 core-minutes.
+     - The two-stage ramp of R2, one timed sample of every bench recorded in
+       the budget (phalatch architecture, section Budgets), and runs scheduled
+       so that simulations never outnumber cores.
+     - Not built yet. There are no benches to time
+       (``phalatch:xschem:benches``). The CI script that is to print each run's
+       wall time is not written, and no pending row names it. The sign-off
+       report already records the seconds taken by each check.
+   * - R9
+     - medium
+     - The kit has no version number (its files are dated 1970 and its
+       changelog says "Unreleased"), so a changed PCell keeps its key and a
+       stale device is reused. Two builds at once can read each other's
+       half-written GDS.
+     - ``phalatch.devices.Cache`` keys each device on the request, the KLayout
+       version, the kit's layer map and a hash of the PCell library's
+       contents. KLayout writes into a private temporary folder, and each
+       finished file is moved into the cache with ``os.replace`` under a file
+       lock.
+     - ``test_changed_pcell_library_evaluates_again`` in
+       ``tests/test_devices.py`` changes one byte of a copied PCell library
+       and expects a new key and one new KLayout run.
+       ``test_parallel_builds_match_serial`` runs two builds of the same
+       devices into one empty cache at once and compares every file byte for
+       byte with a serial build.
+   * - R10
+     - medium
+     - In a trial on a small cell, a fault made a bench's measurement window
+       too short, the bench gave no value, and the faults check counted the
+       fault as caught.
+     - Benches are written with windows and ranges that cover the faulted
+       case, so a fault moves a figure, and a catch counts only where the
+       report shows the figure past its limit. Where the signoff command
+       itself accepts a void run, the item is entered as a ``tool:`` row.
+     - Every faults item of every run must quote a measured figure. The only
+       fault entered, shorted_output, fails ``lvs`` with a report that names
+       the shorted ports (OUTP and OUTN), so no void run is counted today. The
+       other faults are not built yet (``phalatch:fault:half_width_input``,
+       ``phalatch:fault:tail_l_doubled``, ``phalatch:fault:no_guard_ring`` and
+       ``phalatch:fault:no_dummies``).
+
+Second review
+-------------
+
+One case from a second review of the plan has been filed with the project.
+It concerns the noise bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 65 30
+
+   * - Id
+     - Case and fix
+     - Status
+   * - S1
+     - Transistors in ngspice make no noise in a transient run. Injecting the
+       ``.noise`` result at the input and fitting the decisions therefore gives
+       back mostly what was injected, and agreement within 30% says nothing
+       about the latch's own noise. Noise that the static operating point does
+       not contain is missing from both figures. For example, CT1 and CT2
+       leave sqrt(2kT/C) between A and A' when they turn off. With C_A of
+       20 fF at 125 C (398 K) this is 0.741 mV, or 0.37 mV at the input for an
+       amplification gain of 2. Together with 0.40 mV from ``.noise`` the total
+       is about 0.55 mV, over the 0.5 mV limit, while the bench as planned
+       would report about 0.40 mV and pass.
+
+       The fix is a trnoise current source across the channel of every latch
+       transistor in the transient run, chargers included, sized from that
+       device's own noise and started during reset. The static ``.noise``
+       result is kept only as the comparison.
+     - Not built yet. The rule is written into the pending row
+       ``phalatch:bench:noise``.
