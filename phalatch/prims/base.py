@@ -30,10 +30,11 @@ def check_common(kind, w, l, nf):
         raise ParameterError(f"device: '{kind}' is not one of {', '.join(MODELS)}")
     if not isinstance(nf, int) or nf < 1:
         raise ParameterError(f"nf: {nf!r} must be a whole number of fingers, 1 or more")
-    try:
-        kit.check_device(MODELS[kind], w, l)
-    except ValueError as error:
-        raise ParameterError(str(error)) from None
+    for name, width, length in (("w", w, kit.L_MIN_UM), ("l", max(w, kit.W_MIN_UM), l)):
+        try:
+            kit.check_device(MODELS[kind], width, length)
+        except ValueError as error:
+            raise ParameterError(f"{name}: {error}") from None
     finger = w / nf
     if finger < kit.W_MIN_UM - 1e-9:
         raise ParameterError(f"w: {w} um over {nf} fingers gives {finger:.4g} um a finger, "

@@ -17,6 +17,11 @@ class Unit:
     columns: list = field(default_factory=list)
     gates: list = field(default_factory=list)
 
+    @property
+    def top(self):
+        """Where the gate bar starts, less the endcap: the Activ top, or above a narrow finger's pads."""
+        return max(gate.top for gate in self.gates) - geo.GATE_BAR_LOW
+
 
 @dataclass
 class Track:
@@ -37,8 +42,9 @@ def _device_geometry(canvas, cell):
         return sorted(found, key=lambda box: (box.left, box.bottom))
 
     activ = kdb.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(dbu)
-    columns = [box for box in boxes("Metal1") if box.bottom <= activ.bottom + 1e-6 and box.top >= activ.top - 1e-6]
-    gates = [box for box in boxes("GatPoly") if box.bottom < activ.bottom and box.top > activ.top]
+    contacts = boxes("Cont")
+    columns = [box for box in boxes("Metal1") if any(box.contains(contact.center()) for contact in contacts)]
+    gates = boxes("GatPoly")
     if activ.empty() or not columns or not gates:
         raise ValueError(f"device cell {cell.name} has no Activ, contact columns or gates")
     return activ, columns, gates
@@ -53,7 +59,7 @@ class Row:
         self.units = units
         self.link_margin = link_margin
         self._place()
-        top = max(unit.activ.top for unit in units)
+        top = max(unit.top for unit in units)
         self.top = top
         self.below = [Track(name, net, -(geo.FIRST_TRACK_BELOW + index * geo.TRACK_PITCH))
                       for index, (name, net) in enumerate(below)]
@@ -111,7 +117,7 @@ class Row:
 
     def _gate_bar(self, unit):
         """Poly bar over the finger ends with one contact on each finger."""
-        top = unit.activ.top
+        top = unit.top
         centres = [gate.center().x for gate in unit.gates]
         left = min(unit.gates[0].left, centres[0] - 0.15)
         right = max(unit.gates[-1].right, centres[-1] + 0.15)
