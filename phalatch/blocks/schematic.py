@@ -78,6 +78,11 @@ def netlist(schematic, output, kit=None):
     if result.returncode != 0 or not output.exists():
         raise NetlistError(f"xschem failed on {schematic} (exit {result.returncode}):\n{log}")
     text = output.read_text()
-    if ".subckt" not in text.lower():
-        raise NetlistError(f"xschem wrote no subcircuit for {schematic}:\n{log}")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    heads = [words for words in lines if words[0].lower() == ".subckt"]
+    # xschem netlists an unreadable file as an empty subcircuit and exits 0
+    if len(heads) != 1 or len(heads[0]) < 3:
+        raise NetlistError(f"xschem wrote no subcircuit with ports for {schematic}:\n{log}")
+    if not any(words[0][0].upper() in "XM" for words in lines):
+        raise NetlistError(f"xschem wrote no device for {schematic}:\n{log}")
     return text

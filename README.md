@@ -1,0 +1,59 @@
+# phalatch
+
+phalatch draws matched devices for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_lv_pmos) the same way every time, and builds the StrongARM latch comparator of "An improved StrongARM latch comparator" from them. Each primitive places the kit's own PCells on a common pitch, wires them to Metal2 tracks and returns the cell, a SPICE netlist and its pins, so a block can be assembled and checked against a schematic written from the same sizes.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, xschem, ngspice and the `signoff` command. Every process we start gets `PDK=ihp-sg13g2`, whatever the shell has.
+
+```
+make signoff     # build the 9T latch and run the sign-off on it
+make test        # the tests
+```
+
+`make setup` installs the package and pytest from PyPI (`pip install -e .[test]`), and plain `make` lists the other targets.
+
+`signoff` is the project's sign-off tool, and the project cannot be signed off without it. It runs DRC, LVS and RC extraction and simulates the benches on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not met and every part not built yet.
+
+## Use
+
+From the shell:
+
+```
+phalatch prim pair --device nmos --w 4 --l 0.3 --nf 2 --pattern ABBA --sources split --out build/prims
+phalatch prim xcouple --device pmos --w 1 --l 0.2 --nf 2
+phalatch prim switch --device nmos --w 6 --l 0.13 --nf 4
+phalatch prim ring --kind ptap --width 6 --height 4
+phalatch block strongarm --variant 9t
+```
+
+Each `prim` command writes `<name>.gds`, `<name>.spice` and `<name>.pins.json`. The block command prints its sizing table and writes the layout, the xschem schematic and its netlist into `build/strongarm_9t/`.
+
+From Python:
+
+```python
+import klayout.db as kdb
+from phalatch import prims
+
+layout = kdb.Layout()
+layout.dbu = 0.001
+cell, netlist, pins = prims.diff_pair("nmos", w=4.0, l=0.3, nf=2, pattern="ABBA",
+                                      dummies=1, sources="split", layout=layout)
+```
+
+`w` is each device's total width and `nf` its total number of fingers, in um and counts. A value the kit or the pattern cannot take is refused with a message that names the parameter, and nothing is drawn.
+
+| Primitive | Drawn |
+|---|---|
+| `diff_pair` | devices A and B in a common-centroid row with dummies at both ends, sources common (S) or split (SA, SB), gates as pins GA and GB |
+| `cross_coupled` | the same row with each gate wired to the other drain |
+| `switch` | one multi-finger device, dummies optional |
+| `guard_ring` | a closed ptap or ntap ring of tap, contacts and Metal1 round a box |
+
+## Layout style
+
+Drain and source columns drop on Metal1 to Metal2 tracks under the row, and the gates of each unit are joined by a poly bar and brought up to tracks above it. Dummies have gate, source and drain tied to the body track. A block joins the tracks of a net with Metal3 spines, one net at a time. The 9T latch has its PMOS rows in one n-well tied along the top, and a ptap ring round the whole cell.
+
+## Status
+
+The 9T latch is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 261.2 um2 with its guard ring. Its benches, the sizing from the three phases, the 11T latch and the pass array are not built yet, and `signoff/pending` lists them. The design review table is in `doc/design_review.rst`.
