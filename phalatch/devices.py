@@ -172,7 +172,8 @@ class Cache:
 
         digest = hashlib.sha256()
         digest.update(kit.layer_map.read_bytes())
-        digest.update(tree_digest(kit.pcell_library).encode())
+        # the PCell library imports its helpers from the folders beside it
+        digest.update(tree_digest(kit.klayout_path / "python").encode())
         self.kit_digest = digest.hexdigest()
 
     def key(self, request: Request) -> str:
