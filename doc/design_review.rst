@@ -101,15 +101,16 @@ Findings
        sky130A, so every deck we run ourselves would stop on an unknown model.
        The kit's xschemrc also follows ``$PDK``.
      - ``Kit.env()`` in ``phalatch.kit`` sets ``PDK=ihp-sg13g2`` for every
-       ngspice deck, xschem netlist and PCell evaluation we run, and the Makefile exports
-       ``PDK=ihp-sg13g2``. The CI script is not written yet.
+       ngspice deck, xschem netlist and PCell evaluation we run, and the Makefile
+       and ``.ci/run`` export ``PDK=ihp-sg13g2``.
      - ``test_operating_point_under_foreign_pdk`` in ``tests/test_spice.py``
        runs a one-transistor sg13_lv_nmos deck with ``PDK=sky130A`` in the
        parent environment and expects an operating point.
        ``test_env_overrides_foreign_kit`` in ``tests/test_kit.py`` checks
-       ``Kit.env()`` itself. A test that netlists a schematic through
-       ``phalatch.blocks.schematic`` and finds sg13_lv_nmos is not built yet,
-       and no pending row names it.
+       ``Kit.env()`` itself. ``test_schematic_netlists_under_a_foreign_pdk`` in
+       ``tests/test_block.py`` netlists the latch's schematic through
+       ``phalatch.blocks.schematic`` with ``PDK=sky130A`` in the parent
+       environment and finds sg13_lv_nmos and sg13_lv_pmos.
    * - R6
      - high
      - With the first sizes the offset at tt is 2.9 mV from the input pair,
@@ -153,9 +154,9 @@ Findings
        the budget (phalatch architecture, section Budgets), and runs scheduled
        so that simulations never outnumber cores.
      - Not built yet. There are no benches to time
-       (``phalatch:xschem:benches``). The CI script that is to print each run's
-       wall time is not written, and no pending row names it. The sign-off
-       report already records the seconds taken by each check.
+       (``phalatch:xschem:benches``). ``.ci/run`` prints the wall time of each
+       sign-off run and of the whole job, and the sign-off report records the
+       seconds taken by each check.
    * - R9
      - medium
      - The kit has no version number (its files are dated 1970 and its
@@ -163,8 +164,9 @@ Findings
        stale device is reused. Two builds at once can read each other's
        half-written GDS.
      - ``phalatch.devices.Cache`` keys each device on the request, the KLayout
-       version, the kit's layer map and a hash of the PCell library's
-       contents. KLayout writes into a private temporary folder, and each
+       version, the kit's layer map and a hash of the contents of the kit's
+       KLayout Python folder, which holds the PCell library and the modules it
+       imports. KLayout writes into a private temporary folder, and each
        finished file is moved into the cache with ``os.replace`` under a file
        lock.
      - ``test_changed_pcell_library_evaluates_again`` in
