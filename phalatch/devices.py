@@ -18,11 +18,11 @@ from pathlib import Path
 import klayout.db as db
 
 from phalatch import kit as kits
+from phalatch.errors import ToolError
 
 LIBRARY = "SG13_dev"
 NAME_ORDER = ("w", "l", "ng")
 META_KEY = "phalatch.device"
-LOG_LINES = 40
 
 SCRIPT = """\
 import json
@@ -56,15 +56,8 @@ for job in jobs:
 """
 
 
-class DeviceError(Exception):
-    def __init__(self, message: str, log: str = ""):
-        self.message = message
-        self.log = log
-        text = message
-        if log.strip():
-            tail = "\n".join(log.rstrip().splitlines()[-LOG_LINES:])
-            text = f"{message}\n--- KLayout log ---\n{tail}"
-        super().__init__(text)
+class DeviceError(ToolError):
+    tool = "KLayout"
 
 
 @dataclass(frozen=True)

@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from phalatch import kit as kits
+from phalatch.errors import ToolError
 
-LOG_LINES = 40
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The rest of a value line is empty or, for .meas, further name=value pairs
@@ -23,15 +23,8 @@ ERROR_LINE = re.compile(
 )
 
 
-class SpiceError(Exception):
-    def __init__(self, message: str, log: str = ""):
-        self.message = message
-        self.log = log
-        text = message
-        if log.strip():
-            tail = "\n".join(log.rstrip().splitlines()[-LOG_LINES:])
-            text = f"{message}\n--- ngspice log ---\n{tail}"
-        super().__init__(text)
+class SpiceError(ToolError):
+    tool = "ngspice"
 
 
 @dataclass(frozen=True)
