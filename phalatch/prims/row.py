@@ -163,8 +163,4 @@ class Row:
         self.canvas.via1(x, high)
 
     def pins(self):
-        from phalatch.prims.base import Pin
-        return [Pin(track.name, "Metal2", track.box, track.net) for track in self.below + self.above]
-
-    def bbox(self):
-        return self.canvas.cell.dbbox()
+        return [geo.Pin(track.name, "Metal2", track.box, track.net) for track in self.below + self.above]
