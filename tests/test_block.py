@@ -131,3 +131,13 @@ def test_router_refuses_a_blocked_net():
     router.add("b", track(0, 0.5, 4))
     with pytest.raises(RoutingError, match="net b"):
         router.route(["a", "b"])
+
+
+def test_router_mirrors_a_partner_net():
+    router = Router(axis=0.0)
+    router.add("left", track(-3, -0.5, 0))
+    router.add("left", track(-3, -0.5, 4))
+    router.add("right", track(0.5, 3, 0.4))
+    router.add("right", track(0.5, 3, 4.4))
+    router.route(["left", "right"], {"right": "left"})
+    assert router.spine_of("right").x == pytest.approx(-router.spine_of("left").x)

@@ -38,10 +38,12 @@ class Spine:
 
 
 class Router:
-    def __init__(self, step=0.05):
+    def __init__(self, step=0.05, axis=0.0):
         self.segments = []
         self.spines = []
         self.step = step
+        self.axis = axis
+        self.partners = {}
 
     def add(self, net, box):
         self.segments.append(Segment(net, box))
@@ -50,14 +52,17 @@ class Router:
         trial = Spine(net, x, low, high).box().enlarged(geo.SPINE_SPACE, geo.SPINE_SPACE)
         return all(spine.net == net or not trial.overlaps(spine.box()) for spine in self.spines)
 
-    def _candidates(self, left, right):
+    def _candidates(self, net, left, right):
         left, right = left + VIA_END, right - VIA_END
         if right < left:
             return []
-        centre = (left + right) / 2
         count = int((right - left) / self.step)
         points = [geo.snap(left + index * self.step) for index in range(count + 1)]
-        return sorted(points, key=lambda x: (abs(x - centre), x))
+
+        # a net with a mirror partner tries the partner's spines reflected about the axis first
+        mirrored = [2 * self.axis - spine.x for spine in self.spines if spine.net == self.partners.get(net)]
+        targets = mirrored or [(left + right) / 2]
+        return sorted(points, key=lambda x: (min(abs(x - target) for target in targets), x))
 
     def _join(self, segment, target):
         low, high = sorted((segment.y, target.y))
@@ -73,13 +78,15 @@ class Router:
                     spine.vias += [segment.y, target.y]
                     return True
 
-        for x in self._candidates(left, right):
+        for x in self._candidates(segment.net, left, right):
             if self._free(segment.net, x, low, high):
                 self.spines.append(Spine(segment.net, x, low, high, [segment.y, target.y]))
                 return True
         return False
 
-    def route(self, order=None):
+    def route(self, order=None, mirrors=None):
+        """Route every net; mirrors maps a net to a partner routed before it."""
+        self.partners = dict(mirrors or {})
         nets = order or sorted({segment.net for segment in self.segments})
         for net in nets:
             pieces = [segment for segment in self.segments if segment.net == net]

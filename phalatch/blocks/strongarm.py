@@ -20,6 +20,7 @@ RING_MARGIN = 0.60
 TIE_GAP = 0.30
 VIA_STEP = 0.80
 ROUTE_ORDER = ["CLK", "OUTP", "OUTN", "tail", "b_p", "b_n", "a_p", "a_n", "VDD", "VSS", "INP", "INN"]
+MIRRORS = {"OUTN": "OUTP", "b_n": "b_p", "a_n": "a_p", "INN": "INP"}
 
 
 @dataclass
@@ -72,13 +73,13 @@ def _primitives(layout, table, cache):
     t1, t5, t3 = sizes["T1"], sizes["T5"], sizes["T3"]
     latch_p = Placed("T1T2", prims.cross_coupled(t1.kind, t1.w, t1.l, t1.nf, "ABBA", 1, "common",
                                                  name=f"{CELL}_t1t2", **common),
-                     {"DA": "a_p", "DB": "a_n", "S": "VDD", "B": "VDD"})
+                     {"DA": "a_n", "DB": "a_p", "S": "VDD", "B": "VDD"})
     inputs = Placed("T5T6", prims.diff_pair(t5.kind, t5.w, t5.l, t5.nf, "ABBA", 1, "split",
                                             name=f"{CELL}_t5t6", **common),
                     {"DA": "a_p", "DB": "a_n", "GA": "INP", "GB": "INN", "SA": "b_p", "SB": "b_n", "B": "VSS"})
     latch_n = Placed("T3T4", prims.diff_pair(t3.kind, t3.w, t3.l, t3.nf, "ABBA", 1, "common",
                                              name=f"{CELL}_t3t4", **common),
-                     {"DA": "b_p", "DB": "b_n", "GA": "a_n", "GB": "a_p", "S": "tail", "B": "VSS"})
+                     {"DA": "b_n", "DB": "b_p", "GA": "a_p", "GB": "a_n", "S": "tail", "B": "VSS"})
 
     # rows from the bottom up; the n-well rows come last
     rows = [
@@ -176,7 +177,7 @@ def draw(layout, table, cache=None):
     _vias_along(canvas, ring_track)
     router.add("VSS", ring_track)
 
-    router.route(ROUTE_ORDER)
+    router.route(ROUTE_ORDER, MIRRORS)
     router.draw(canvas)
     _label_ports(canvas, router, tie_track, lower)
     return top, top.dbbox()
