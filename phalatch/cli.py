@@ -8,33 +8,29 @@ from pathlib import Path
 import klayout.db as kdb
 
 from phalatch import devices, kit, prims, sizing
+from phalatch.prims import geometry as geo
 
 
 def _write_primitive(primitive, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = primitive.cell.name
-    options = kdb.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.clear_cells()
-    options.add_cell(primitive.cell.cell_index())
     pins = [{"name": pin.name, "layer": pin.layer, "net": pin.net,
              "box": [pin.box.left, pin.box.bottom, pin.box.right, pin.box.top]} for pin in primitive.pins]
     outputs = {
         folder / f"{name}.spice": primitive.netlist,
         folder / f"{name}.pins.json": json.dumps(pins, indent=1) + "\n",
     }
-    # write under temporary names first, so a failed run leaves no partial view
-    partial_gds = folder / f".{name}.gds.partial"
-    primitive.cell.layout().write(str(partial_gds), options)
-    partials = [(partial_gds, folder / f"{name}.gds")]
+    # write the text views under temporary names first, so a failed run leaves no partial view
+    partials = []
     for path, text in outputs.items():
         partial = path.with_name(f".{path.name}.partial")
         partial.write_text(text)
         partials.append((partial, path))
+    gds = geo.write_gds(primitive.cell, folder / f"{name}.gds")
     for partial, path in partials:
         partial.replace(path)
-    return folder / f"{name}.gds"
+    return gds
 
 
 def _prim(arguments):

@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 from phalatch import kit as kit_module
+from phalatch.prims.base import um
 
 # Pin offsets of the kit's symbols, from sg13_lv_nmos.sym and sg13_lv_pmos.sym
 PIN_OFFSETS = {
@@ -19,10 +20,6 @@ PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 class NetlistError(RuntimeError):
     pass
-
-
-def _um(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def write(path, ports, table, generator):
@@ -42,7 +39,7 @@ def write(path, ports, table, generator):
     label = 0
     for index, device in enumerate(table):
         x, y = index * 160, 0
-        attributes = (f"name={device.name} l={_um(device.l)} w={_um(device.w)} ng={device.nf} m=1 "
+        attributes = (f"name={device.name} l={um(device.l)} w={um(device.w)} ng={device.nf} m=1 "
                       f"model=sg13_lv_{device.kind} spiceprefix=X")
         lines.append(f"C {{{SYMBOLS[device.kind]}}} {x} {y} 0 0 {{{attributes}}}")
         nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}

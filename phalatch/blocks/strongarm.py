@@ -208,12 +208,7 @@ def build(variant="9t", folder=None, cache=None):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top, outline = draw(layout, table, cache)
-    gds = folder / f"{CELL}.gds"
-    partial = folder / f".{CELL}.gds.partial"
-    options = kdb.SaveLayoutOptions()
-    options.format = "GDS2"
-    layout.write(str(partial), options)
-    partial.replace(gds)
+    gds = geo.write_gds(top, folder / f"{CELL}.gds")
 
     sch = folder / f"{CELL}.sch"
     schematic.write(sch, PORTS, table, f"phalatch.blocks.strongarm (variant {variant})")

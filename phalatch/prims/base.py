@@ -8,7 +8,7 @@ from phalatch import devices, kit
 from phalatch.prims import geometry as geo
 from phalatch.prims.geometry import Canvas, Pin  # noqa: F401 (part of the API)
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MODELS = {pcell: model for model, pcell in kit.DEVICES.items()}
 
 
 class Primitive(NamedTuple):

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from phalatch import kit
 
-GRID = 0.005
+GRID = kit.GRID_UM
 
 # Wiring pitch, in um, from the kit's rules with a little margin
 TRACK_WIDTH = 0.20          # Metal2 under a Via1 or Via2 of 0.19
@@ -106,3 +106,15 @@ def contacts_along(length, pitch=CONT + CONT_SPACE, margin=0.1):
     count = int(usable // pitch) + 1
     start = (length - (count - 1) * pitch) / 2
     return [snap(start + index * pitch) for index in range(count)]
+
+
+def write_gds(cell, path):
+    """Write a cell and its children to GDS under a temporary name, then rename it into place."""
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    partial = path.with_name(f".{path.name}.partial")
+    cell.layout().write(str(partial), options)
+    partial.replace(path)
+    return path
