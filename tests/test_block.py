@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import pytest
 
 from phalatch import devices, kit, sizing
 from phalatch.blocks import schematic, strongarm
-from phalatch.blocks.router import Router, RoutingError
+from phalatch.blocks.router import Router, RoutingError, route_mirrored
+from phalatch.prims import geometry, mirrored
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -133,17 +135,52 @@ def test_router_refuses_a_blocked_net():
         router.route(["a", "b"])
 
 
-def test_router_mirrors_a_partner_net():
-    router = Router(axis=0.0)
-    router.add("left", track(-3, -0.5, 0))
-    router.add("left", track(-3, -0.5, 4))
-    router.add("right", track(0.5, 4, 0.4))
-    router.add("right", track(0.5, 4, 4.4))
-    router.route(["left", "right"], {"right": "left"})
-    assert router.spine_of("right").x == pytest.approx(-router.spine_of("left").x)
+def test_mirrored_routing_copies_each_spine_onto_the_twin():
+    segments = [("a", track(-3, -0.5, 0)), ("a", track(-3, -0.5, 4)),
+                ("b", track(0.5, 3, 0)), ("b", track(0.5, 3, 4)),
+                ("c", track(-3, 3, 1)), ("c", track(-3, 3, 3))]
+    router = route_mirrored(segments, ["a", "c"], {"a": "b"}, keepout=0.8)
+    spines = {(spine.net, spine.x) for spine in router.spines}
+    a = router.spine_of("a").x
+    assert ("b", -a) in spines
+    common = sorted(spine.x for spine in router.spines if spine.net == "c")
+    assert common == pytest.approx([-common[1], common[1]])
+    assert all(abs(spine.x) >= 0.8 for spine in router.spines)
 
-    alone = Router(axis=0.0)
-    alone.add("right", track(0.5, 4, 0.4))
-    alone.add("right", track(0.5, 4, 4.4))
-    alone.route()
-    assert alone.spine_of("right").x == pytest.approx(2.25)
+
+def test_mirrored_routing_keeps_clear_of_the_axis():
+    segments = [("a", track(-0.9, 0.9, 0)), ("a", track(-0.9, 0.9, 4))]
+    with pytest.raises(RoutingError, match="net a"):
+        route_mirrored(segments, ["a"], {}, keepout=0.8)
+    router = route_mirrored(segments, [], {}, keepout=0.8, axis_nets=["a"])
+    assert [spine.x for spine in router.spines] == [0.0]
+
+
+def test_latch_is_its_own_mirror_image_outside_the_crossings(latch):
+    layout = kdb.Layout()
+    layout.read(str(latch.gds))
+    top = layout.top_cell()
+    span = mirrored.CROSS_X + mirrored.TRACK_END
+    crossings = kdb.Region(kdb.DBox(-span, -1000, span, 1000).to_itype(layout.dbu))
+    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell"]:
+        shapes = kdb.Region(top.begin_shapes_rec(layout.layer(*geometry.layer_numbers(name)))).merged()
+        odd = shapes ^ shapes.transformed(kdb.Trans(kdb.Trans.M90))
+        if name in ("Metal2", "Via2", "Metal3"):
+            odd -= crossings
+        assert odd.is_empty(), f"{name} is not mirror symmetric: {odd.bbox().to_dtype(layout.dbu)}"
+
+
+def test_half_width_input_is_drawn_as_the_table_reads(tmp_path):
+    cache = devices.Cache(kit.load(), ROOT / "build" / "devices")
+    table = [dataclasses.replace(device, w=device.w / 2) if device.name == "T5" else device
+             for device in sizing.first_table("9t")]
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top, _ = strongarm.draw(layout, table, cache)
+    heights = {}
+    for instance in top.each_inst():
+        if instance.cell.name == "strongarm_t5t6":
+            for child in instance.cell.each_inst():
+                if child.cell.name.startswith("nmos_w"):
+                    heights[child.cell.name] = child.cell.dbbox().height()
+    assert any("w3u_" in name for name in heights) and any("w6u_" in name for name in heights)

@@ -38,12 +38,11 @@ class Spine:
 
 
 class Router:
-    def __init__(self, step=0.05, axis=0.0):
+    def __init__(self, step=0.05, limit=None):
         self.segments = []
         self.spines = []
         self.step = step
-        self.axis = axis
-        self.partners = {}
+        self.limit = limit          # spines stay at x <= limit where set
 
     def add(self, net, box):
         self.segments.append(Segment(net, box))
@@ -52,17 +51,16 @@ class Router:
         trial = Spine(net, x, low, high).box().enlarged(geo.SPINE_SPACE, geo.SPINE_SPACE)
         return all(spine.net == net or not trial.overlaps(spine.box()) for spine in self.spines)
 
-    def _candidates(self, net, left, right):
+    def _candidates(self, left, right):
         left, right = left + VIA_END, right - VIA_END
+        if self.limit is not None:
+            right = min(right, self.limit)
         if right < left:
             return []
         count = int((right - left) / self.step)
         points = [geo.snap(left + index * self.step) for index in range(count + 1)]
-
-        # a net with a mirror partner tries the partner's spines reflected about the axis first
-        mirrored = [2 * self.axis - spine.x for spine in self.spines if spine.net == self.partners.get(net)]
-        targets = mirrored or [(left + right) / 2]
-        return sorted(points, key=lambda x: (min(abs(x - target) for target in targets), x))
+        middle = (left + right) / 2
+        return sorted(points, key=lambda x: (abs(x - middle), x))
 
     def _join(self, segment, target):
         low, high = sorted((segment.y, target.y))
@@ -71,23 +69,23 @@ class Router:
 
         # reuse a spine of the same net where one passes over both
         for spine in self.spines:
-            if spine.net == segment.net and left + VIA_END <= spine.x <= right - VIA_END:
+            if spine.net == segment.net and left + VIA_END <= spine.x <= right - VIA_END \
+                    and (self.limit is None or spine.x <= self.limit):
                 new_low, new_high = min(spine.low, low), max(spine.high, high)
                 if self._free(segment.net, spine.x, new_low, new_high):
                     spine.low, spine.high = new_low, new_high
                     spine.vias += [segment.y, target.y]
                     return True
 
-        for x in self._candidates(segment.net, left, right):
+        for x in self._candidates(left, right):
             if self._free(segment.net, x, low, high):
                 self.spines.append(Spine(segment.net, x, low, high, [segment.y, target.y]))
                 return True
         return False
 
-    def route(self, order=None, mirrors=None):
-        """Route every net; mirrors maps a net to a partner routed before it."""
-        self.partners = dict(mirrors or {})
-        nets = order or sorted({segment.net for segment in self.segments})
+    def route(self, order=None):
+        """Route every net, in the given order or by name."""
+        nets = sorted({segment.net for segment in self.segments}) if order is None else order
         for net in nets:
             pieces = [segment for segment in self.segments if segment.net == net]
             if not pieces:
@@ -118,3 +116,29 @@ class Router:
             if spine.net == net:
                 return spine
         return None
+
+
+def route_mirrored(segments, order, twins, keepout, axis_nets=()):
+    """Route the left half (x < 0) and mirror every spine onto the right half.
+
+    segments are (net, box) pairs of both halves; a segment that crosses the axis is routed on its left
+    part. twins maps each left net to its right twin; common nets map to themselves. Spines keep
+    keepout away from the axis, except that each of axis_nets gets one spine on the axis itself.
+    """
+    router = Router(limit=-keepout)
+    for net in axis_nets:
+        crossing = [box for name, box in segments if name == net and box.left + VIA_END <= 0 <= box.right - VIA_END]
+        if len(crossing) < 2:
+            raise RoutingError(f"net {net}: fewer than two tracks cross the axis")
+        levels = sorted(box.center().y for box in crossing)
+        router.spines.append(Spine(net, 0.0, levels[0], levels[-1], levels))
+    for net, box in segments:
+        if box.right <= 0:
+            router.add(net, box)
+        elif box.left < 0:
+            router.add(net, geo.dbox(box.left, box.bottom, min(box.right, 0.0), box.top))
+    router.route(order)
+    for spine in [spine for spine in router.spines if spine.x != 0.0]:
+        twin = twins.get(spine.net, spine.net)
+        router.spines.append(Spine(twin, -spine.x, spine.low, spine.high, list(spine.vias)))
+    return router

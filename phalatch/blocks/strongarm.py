@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from phalatch import devices, prims, sizing
 from phalatch.blocks import schematic
-from phalatch.blocks.router import Router
+from phalatch.blocks.router import route_mirrored
 from phalatch.prims import base
 from phalatch.prims import geometry as geo
 
@@ -16,11 +16,14 @@ PORTS = [("CLK", "in"), ("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", 
          ("VDD", "inout"), ("VSS", "inout")]
 ROW_GAP = 0.25
 SIDE_GAP = 0.50
+AXIS_GAP = 1.80           # between CT1 and CT2, room for the two CLK spines
 RING_MARGIN = 0.60
 TIE_GAP = 0.30
 VIA_STEP = 0.80
-ROUTE_ORDER = ["CLK", "OUTP", "OUTN", "tail", "b_p", "b_n", "a_p", "a_n", "VDD", "VSS", "INP", "INN"]
-MIRRORS = {"OUTN": "OUTP", "b_n": "b_p", "a_n": "a_p", "INN": "INP"}
+KEEPOUT = 0.80            # spines stay this far from the axis, clear of the crossings
+ROUTE_ORDER = ["CLK", "a_p", "OUTP", "b_p", "VDD", "VSS", "INP"]
+AXIS_NETS = ["tail"]
+TWINS = {"a_p": "a_n", "b_p": "b_n", "OUTP": "OUTN", "INP": "INN"}
 
 
 @dataclass
@@ -30,10 +33,20 @@ class Placed:
     nets: dict          # pin name to block net
     x: float = 0.0
     y: float = 0.0
+    mirrored: bool = False
+
+    @property
+    def trans(self):
+        if self.mirrored:
+            return kdb.DTrans(kdb.DTrans.M90, self.x, self.y)
+        return kdb.DTrans(self.x, self.y)
 
     @property
     def box(self):
-        return self.primitive.cell.dbbox().moved(kdb.DVector(self.x, self.y))
+        return self.trans * self.primitive.cell.dbbox()
+
+    def pins(self):
+        return [(self.nets[pin.name], self.trans * pin.box) for pin in self.primitive.pins]
 
 
 @dataclass
@@ -48,71 +61,88 @@ class Build:
     table: list
 
 
-def _pair_requests(device, units):
-    return base.request(device.kind, device.w / units, device.l, device.nf // units)
-
-
-def _requests(table):
-    sizes = sizing.by_name(table)
-    wanted = [_pair_requests(sizes[name], 2) for name in ("T1", "T5", "T3")]
-    wanted += [base.request(sizes[name].kind, sizes[name].w, sizes[name].l, sizes[name].nf)
-               for name in ("CT1", "T7", "IP1", "IN1")]
-    return wanted
-
-
 def _primitives(layout, table, cache):
     sizes = sizing.by_name(table)
     common = dict(layout=layout, labels=False, cache=cache)
 
-    def switch(name):
+    def switch(name, mirrored=False):
         device = sizes[name]
         primitive = prims.switch(device.kind, device.w, device.l, device.nf,
                                  name=f"{CELL}_{name.lower()}", **common)
-        return Placed(name, primitive, {"D": device.drain, "G": device.gate, "S": device.source})
+        return Placed(name, primitive, {"D": device.drain, "G": device.gate, "S": device.source},
+                      mirrored=mirrored)
 
-    t1, t5, t3 = sizes["T1"], sizes["T5"], sizes["T3"]
-    latch_p = Placed("T1T2", prims.cross_coupled(t1.kind, t1.w, t1.l, t1.nf, "ABBA", 1, "common",
-                                                 name=f"{CELL}_t1t2", **common),
-                     {"DA": "a_n", "DB": "a_p", "S": "VDD", "B": "VDD"})
-    inputs = Placed("T5T6", prims.diff_pair(t5.kind, t5.w, t5.l, t5.nf, "ABBA", 1, "split",
-                                            name=f"{CELL}_t5t6", **common),
-                    {"DA": "a_p", "DB": "a_n", "GA": "INP", "GB": "INN", "SA": "b_p", "SB": "b_n", "B": "VSS"})
-    latch_n = Placed("T3T4", prims.diff_pair(t3.kind, t3.w, t3.l, t3.nf, "ABBA", 1, "common",
-                                             name=f"{CELL}_t3t4", **common),
-                     {"DA": "b_n", "DB": "b_p", "GA": "a_p", "GB": "a_n", "S": "tail", "B": "VSS"})
+    def pair(function, a, b, pins, **options):
+        first, second = sizes[a], sizes[b]
+        if (first.kind, first.l, first.nf) != (second.kind, second.l, second.nf):
+            raise ValueError(f"{a} and {b}: a mirrored pair needs one device type, length and finger count")
+        primitive = function(first.kind, first.w, first.l, first.nf, "ADB", 1, options.pop("sources"),
+                             wb=second.w, name=f"{CELL}_{a.lower()}{b.lower()}", **options, **common)
+        return Placed(a + b, primitive, pins)
 
-    # rows from the bottom up; the n-well rows come last
-    rows = [
-        [switch("IN1"), switch("T7"), switch("IN2")],
+    # a_p crosses on Metal2 at the PMOS pair and on Metal3 at the NMOS pair
+    latch_p = pair(prims.cross_coupled, "T1", "T2", {"DA": "a_p", "DB": "a_n", "S": "VDD", "B": "VDD"},
+                   sources="common", metal2="DA")
+    inputs = pair(prims.diff_pair, "T5", "T6",
+                  {"DA": "a_p", "DB": "a_n", "GA": "INP", "GB": "INN", "SA": "b_p", "SB": "b_n", "B": "VSS"},
+                  sources="split")
+    latch_n = pair(prims.diff_pair, "T3", "T4",
+                   {"DA": "b_p", "DB": "b_n", "GA": "a_n", "GB": "a_p", "S": "tail", "B": "VSS"},
+                   sources="common", crossed=True, metal2="GA")
+
+    # rows from the bottom up, left to right; the n-well rows come last
+    return [
+        [switch("IN1", True), switch("T7"), switch("IN2")],
         [latch_n],
         [inputs],
         [latch_p],
-        [switch("IP1"), switch("CT1"), switch("CT2"), switch("IP2")],
+        [switch("IP1", True), switch("CT1", True), switch("CT2"), switch("IP2")],
     ]
-    return rows
+
+
+def _place_row(row, y):
+    """Place a row symmetric about x = 0; a mirrored cell takes the place of its right twin's image."""
+    boxes = [placed.primitive.cell.dbbox() for placed in row]
+    if len(row) == 1:
+        row[0].x, row[0].y = 0.0, y - boxes[0].bottom
+        return
+
+    half = len(row) // 2
+    right = list(zip(row[half:], boxes[half:]))
+    centre = None
+    if len(row) % 2:
+        centre, centre_box = right.pop(0)
+        centre.x = geo.snap(-centre_box.center().x)
+        edge = centre_box.width() / 2 + SIDE_GAP
+    else:
+        edge = AXIS_GAP / 2
+    for placed, box in right:
+        placed.x = geo.snap(edge - box.left)
+        edge += box.width() + SIDE_GAP
+    for placed, (twin, box) in zip(reversed(row[:half]), right):
+        if not placed.mirrored:
+            raise ValueError(f"{placed.name} must be drawn mirrored, as the image of {twin.name}")
+        placed.x = -twin.x
+    bottom = min(box.bottom for box in boxes)
+    for placed in row:
+        placed.y = geo.snap(y - bottom)
 
 
 def _place(rows):
     y = 0.0
     for row in rows:
-        boxes = [placed.primitive.cell.dbbox() for placed in row]
-        width = sum(box.width() for box in boxes) + SIDE_GAP * (len(row) - 1)
-        x = -width / 2
-        bottom = min(box.bottom for box in boxes)
-        for placed, box in zip(row, boxes):
-            placed.x = geo.snap(x - box.left)
-            placed.y = geo.snap(y - bottom)
-            x += box.width() + SIDE_GAP
+        _place_row(row, y)
         y = max(placed.box.top for placed in row) + ROW_GAP
+
+    # output NMOS under its PMOS, so that one OUTP spine joins them
+    for lower, upper in ((rows[0][-1], rows[-1][-1]), (rows[0][0], rows[-1][0])):
+        lower.x = geo.snap(lower.x + upper.box.center().x - lower.box.center().x)
 
 
 def _bridged_tracks(canvas, row):
     """Tracks of a row, with neighbours that carry the same net on the same line joined in Metal2."""
-    tracks = []
-    for placed in row:
-        for pin in placed.primitive.pins:
-            tracks.append([placed.nets[pin.name], pin.box.moved(kdb.DVector(placed.x, placed.y))])
-    tracks.sort(key=lambda track: (track[1].center().y, track[1].left))
+    tracks = sorted(([net, box] for placed in row for net, box in placed.pins()),
+                    key=lambda track: (track[1].center().y, track[1].left))
     joined = []
     for net, box in tracks:
         last = joined[-1] if joined else None
@@ -140,20 +170,18 @@ def _vias_along(canvas, box):
 
 
 def draw(layout, table, cache=None):
-    """Draw the latch into layout and return its top cell and outline."""
+    """Draw the latch as its INP half and that half's mirror image about x = 0."""
     cache = cache or devices.default_cache()
-    cache.evaluate(list(dict.fromkeys(_requests(table))))
     rows = _primitives(layout, table, cache)
     _place(rows)
 
     top = layout.create_cell(CELL)
     canvas = geo.Canvas(layout, top)
-    router = Router()
+    segments = []
     for row in rows:
         for placed in row:
-            top.insert(kdb.DCellInstArray(placed.primitive.cell.cell_index(), kdb.DTrans(placed.x, placed.y)))
-        for net, box in _bridged_tracks(canvas, row):
-            router.add(net, box)
+            top.insert(kdb.DCellInstArray(placed.primitive.cell.cell_index(), placed.trans))
+        segments += _bridged_tracks(canvas, row)
 
     # n-well over the PMOS rows, tied to VDD by an ntap bar along the top
     pmos_rows = rows[3:]
@@ -162,8 +190,8 @@ def draw(layout, table, cache=None):
     tie = prims.well_tie(canvas, pmos_box.left, pmos_box.right, tie_y)
     tie_track = canvas.box("Metal2", tie.left, tie_y - geo.TRACK_WIDTH / 2, tie.right, tie_y + geo.TRACK_WIDTH / 2)
     _vias_along(canvas, tie_track)
-    router.add("VDD", tie_track)
-    well_bottom = rows[3][0].y - 0.31
+    segments.append(("VDD", tie_track))
+    well_bottom = rows[3][0].box.bottom
     canvas.box("NWell", pmos_box.left - 0.31, well_bottom, pmos_box.right + 0.31, tie.top + prims.ring.NWELL_ENCLOSURE)
 
     # substrate ring, reached by a VSS track over its lower side
@@ -175,15 +203,15 @@ def draw(layout, table, cache=None):
     ring_track = canvas.box("Metal2", lower.left + 0.4, lower.center().y - geo.TRACK_WIDTH / 2,
                             lower.right - 0.4, lower.center().y + geo.TRACK_WIDTH / 2)
     _vias_along(canvas, ring_track)
-    router.add("VSS", ring_track)
+    segments.append(("VSS", ring_track))
 
-    router.route(ROUTE_ORDER, MIRRORS)
+    router = route_mirrored(segments, ROUTE_ORDER, TWINS, KEEPOUT, AXIS_NETS)
     router.draw(canvas)
-    _label_ports(canvas, router, tie_track, lower)
+    _label_ports(canvas, router, segments, tie_track, lower)
     return top, top.dbbox()
 
 
-def _label_ports(canvas, router, tie_track, ring_side):
+def _label_ports(canvas, router, segments, tie_track, ring_side):
     for name, _ in PORTS:
         if name == "VSS":
             middle = ring_side.center().x
@@ -195,8 +223,8 @@ def _label_ports(canvas, router, tie_track, ring_side):
             if spine is not None:
                 canvas.label("Metal3", name, spine.box())
             else:
-                segment = next(segment for segment in router.segments if segment.net == name)
-                canvas.label("Metal2", name, segment.box)
+                box = next(box for net, box in segments if net == name)
+                canvas.label("Metal2", name, box)
 
 
 def build(variant="9t", folder=None, cache=None):

@@ -95,52 +95,16 @@ class Row:
 
     # wiring
     def draw(self):
+        below = lambda net: self.track(net, "below").y  # noqa: E731
         for unit in self.units:
             if unit.letter == "D":
-                self._draw_dummy(unit)
+                tie_dummy(self.canvas, unit, below(unit.nets["S"]))
             else:
-                self._draw_columns(unit)
-                self._draw_gate(unit, self.track(unit.nets["G"], "above").y)
+                draw_columns(self.canvas, unit, below)
+                draw_gate(self.canvas, unit, self.track(unit.nets["G"], "above").y)
         self._draw_tracks()
         if self.kind == "pmos":
             self._draw_implants()
-
-    def _draw_columns(self, unit):
-        for index, column in enumerate(unit.columns):
-            net = unit.nets["S"] if index % 2 == 0 else unit.nets["D"]
-            self._drop(column, self.track(net, "below").y)
-
-    def _drop(self, column, y):
-        centre = column.center().x
-        self.canvas.box("Metal1", column.left, y, column.right, column.bottom + 0.01)
-        self.canvas.via1(centre, y)
-
-    def _gate_bar(self, unit):
-        """Poly bar over the finger ends with one contact on each finger."""
-        top = unit.top
-        centres = [gate.center().x for gate in unit.gates]
-        left = min(unit.gates[0].left, centres[0] - 0.15)
-        right = max(unit.gates[-1].right, centres[-1] + 0.15)
-        self.canvas.box("GatPoly", left, top + geo.GATE_BAR_LOW - 0.01, right, top + geo.GATE_BAR_HIGH)
-        contact_y = top + geo.GATE_CONT_LOW + geo.CONT / 2
-        for centre in centres:
-            self.canvas.contact(centre, contact_y)
-        low = top + geo.GATE_CONT_LOW
-        self.canvas.box("Metal1", centres[0] - geo.CONT / 2 - 0.05, low, centres[-1] + geo.CONT / 2 + 0.05, low + geo.CONT)
-        return centres, low + geo.CONT
-
-    def _draw_gate(self, unit, track_y):
-        centres, bar_top = self._gate_bar(unit)
-        x = centres[len(centres) // 2]
-        self.canvas.box("Metal1", x - geo.M1_WIDTH / 2, bar_top - 0.05, x + geo.M1_WIDTH / 2, track_y)
-        self.canvas.via1(x, track_y)
-
-    def _draw_dummy(self, unit):
-        """Gate, source and drain of a dummy tied to the body track."""
-        centres, bar_top = self._gate_bar(unit)
-        first, last = unit.columns[0], unit.columns[-1]
-        self.canvas.box("Metal1", first.left, first.bottom, last.right, bar_top)
-        self._drop(first, self.track(unit.nets["S"], "below").y)
 
     def _draw_tracks(self):
         left = self.left - self.link_margin - 0.1
@@ -164,3 +128,50 @@ class Row:
 
     def pins(self):
         return [geo.Pin(track.name, "Metal2", track.box, track.net) for track in self.below + self.above]
+
+
+# unit wiring, shared with the mirrored rows (the canvas may map x)
+
+def drop(canvas, column, y):
+    """Metal1 strip from a contact column down to a track, with its Via1."""
+    canvas.box("Metal1", column.left, y, column.right, column.bottom + 0.01)
+    canvas.via1(column.center().x, y)
+
+
+def draw_columns(canvas, unit, track_y):
+    """Source columns (even) and drain columns (odd) dropped to their tracks."""
+    for index, column in enumerate(unit.columns):
+        net = unit.nets["S"] if index % 2 == 0 else unit.nets["D"]
+        drop(canvas, column, track_y(net))
+
+
+def gate_bar(canvas, unit):
+    """Poly bar over the finger ends with one contact on each finger."""
+    top = unit.top
+    centres = [gate.center().x for gate in unit.gates]
+    left = min(unit.gates[0].left, centres[0] - 0.15)
+    right = max(unit.gates[-1].right, centres[-1] + 0.15)
+    canvas.box("GatPoly", left, top + geo.GATE_BAR_LOW - 0.01, right, top + geo.GATE_BAR_HIGH)
+    contact_y = top + geo.GATE_CONT_LOW + geo.CONT / 2
+    for centre in centres:
+        canvas.contact(centre, contact_y)
+    low = top + geo.GATE_CONT_LOW
+    canvas.box("Metal1", centres[0] - geo.CONT / 2 - 0.05, low, centres[-1] + geo.CONT / 2 + 0.05, low + geo.CONT)
+    return centres, low + geo.CONT
+
+
+def draw_gate(canvas, unit, track_y):
+    """Gate bar and a riser from the middle of its strap up to the gate track."""
+    centres, bar_top = gate_bar(canvas, unit)
+    x = geo.snap((centres[0] + centres[-1]) / 2)
+    canvas.box("Metal1", x - geo.M1_WIDTH / 2, bar_top - 0.05, x + geo.M1_WIDTH / 2, track_y)
+    canvas.via1(x, track_y)
+
+
+def tie_dummy(canvas, unit, body_y):
+    """Gate, source and drain of a dummy tied to the body track by one Metal1 plate."""
+    centres, bar_top = gate_bar(canvas, unit)
+    first, last = unit.columns[0], unit.columns[-1]
+    canvas.box("Metal1", first.left, first.bottom, last.right, bar_top)
+    drop(canvas, first, body_y)
+    return bar_top
