@@ -13,7 +13,7 @@ help:
 	@echo "make setup            install the package and its test tools"
 	@echo "make all              build every layout and netlist"
 	@echo "make layout           build the latch (VARIANT=9t) into build/strongarm_<variant>/"
-	@echo "make prims            draw one instance of each primitive into build/prims/"
+	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
 	@echo "make test             run the tests"
 	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
 	@echo "make clean            remove build/"
@@ -31,6 +31,7 @@ prims:
 	$(PYTHON) -m phalatch.cli prim xcouple --device pmos --w 1 --l 0.2 --nf 2
 	$(PYTHON) -m phalatch.cli prim switch --device nmos --w 6 --l 0.13 --nf 4
 	$(PYTHON) -m phalatch.cli prim ring --kind ptap --width 6 --height 4
+	$(PYTHON) -m phalatch.blocks.cells build/prim_cells
 
 test:
 	$(PYTHON) -m pytest -q

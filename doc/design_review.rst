@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan for the phalatch latches was reviewed once, and the review made ten
-findings (R1 to R10). The table below gives each finding with its fix and the
-test or sign-off run that covers it in the repository today.
+findings (R1 to R10), and a review of its floorplan change made four more (R11
+to R14). The tables below give each finding with its fix and the test or
+sign-off run that covers it in the repository today.
 
 Where a test or run does not exist yet, the table says so and names the row of
 ``signoff/pending`` that keeps it open, where there is one. A row leaves that
@@ -82,17 +83,21 @@ Findings
        would short them. Both variants would fail LVS.
      - ``diff_pair`` and ``cross_coupled`` take ``sources="common"`` or
        ``sources="split"``, and ``diff_pair`` brings its gates out as pins (GA
-       and GB). The 9T block draws T3 and T4 as a ``diff_pair`` with a common
-       source on tail and wires its gates to A' and A itself
-       (``phalatch.blocks.strongarm``).
+       and GB). The 9T block draws T3 and T4 as a ``diff_pair`` with a
+       common source on tail in the mirrored form, whose gates cross the axis
+       to pins under the other device (``crossed=True``), and wires those pins
+       to A' and A (``phalatch.blocks.strongarm``).
      - The LVS check of the strongarm-9t sign-off run
        (``signoff/strongarm.toml``) compares the 9T layout with its
        schematic. ``test_diff_pair_netlist`` and ``test_cross_coupled_netlist``
-       in ``tests/test_prims.py`` draw each pair with common and with split
-       sources and check every device terminal in its netlist against the pins
-       and the drawn contacts, vias and gates. ``make prims`` draws a
-       ``diff_pair`` with split sources, but the primitives have no sign-off
-       run yet (``prims:lvs``). The 11T is not built yet
+       in ``tests/test_prims.py`` draw each ABBA pair with common and with
+       split sources and check every device terminal in its netlist against
+       the pins and the drawn contacts, vias and gates, and
+       ``test_adb_diff_pair_netlist``, ``test_adb_cross_coupled_gates_reach_the_other_drain``
+       and ``test_adb_crossed_gates_reach_the_pin_under_the_other_device`` in
+       ``tests/test_mirrored.py`` do the same for the ADB form. The six ADB
+       cells of ``signoff/prims.toml`` pass drc and lvs on their own
+       (``test_adb_cells_pass_drc_and_lvs``). The 11T is not built yet
        (``phalatch:block:strongarm_11t``).
    * - R5
      - high
@@ -190,6 +195,93 @@ Findings
        other faults are not built yet (``phalatch:fault:half_width_input``,
        ``phalatch:fault:tail_l_doubled``, ``phalatch:fault:no_guard_ring`` and
        ``phalatch:fault:no_dummies``).
+
+Floorplan change
+----------------
+
+The first extracted 9T latch tripped far from zero, and the plan's floorplan
+was changed to mirrored halves with side-by-side ``ADB`` pairs. A review of the
+change by reading made findings R11 to R14. The case itself is I9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 31 33
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - I9
+     - The extracted latch of the first build (ABBA rows, spines placed one
+       net at a time) tripped at +24.8 mV at tt, +21.1 mV at ss_cold and
+       +29.6 mV at ff_hot, against 0.01 mV for its schematic. Mirrored
+       couplings differed by 1.1 to 1.7 fF (b to tail 2.35 against 0.60 fF,
+       CLK to a 1.72 against 0.31 fF), so the offset mean of the
+       specification could not be met whatever the sizing.
+     - The latch is drawn as its INP half and that half's mirror image, with
+       side-by-side ``ADB`` pairs and twisted gate crossings
+       (``phalatch.prims.mirrored``, ``phalatch.blocks.strongarm``). The
+       router routes the left half only and copies each spine onto the right.
+     - The ``trip_offset`` row of the strongarm-9t sign-off run (the ``trip``
+       bench, bisection with no mismatch, project's own aim of 0.5 mV) gave
+       -0.020 mV at tt, +0.012 mV at ss_cold and -0.074 mV at ff_hot, and at
+       most 0.074 mV at any of the seven corners, in the run of 2026-12-25.
+       The ``capmatch`` bench of that run (``phalatch.checks.capacitance``)
+       gave a largest difference of 0.050 fF (a_p to VSS against a_n to VSS)
+       against 1.742 fF in the first build, and 0.010 fF between the totals
+       of a_p and a_n. The trip bench itself is compared with a hand
+       calculation in ``tests/test_trip.py``: a 3 mV source in series with
+       INP moves the trip point by -3 mV within 0.1 mV.
+   * - R11
+     - The half-width fault sets T5 to 3 um. A pair primitive with one width,
+       mirrored, draws T5 and T6 equal, so LVS fails on a width and the
+       extracted latch stays symmetric, and the fault is missed or caught by
+       the wrong check.
+     - ``diff_pair`` and ``cross_coupled`` take ``wb``, B's own width, in the
+       ADB form, and the block passes each device its own row of the sizing
+       table.
+     - ``test_unequal_widths_keep_their_own_sizes`` (T5 at 3 um, T6 at 6 um)
+       in ``tests/test_mirrored.py``, the ``adb_pair_unequal`` cell of
+       ``signoff/prims.toml``, which passes drc and lvs, and
+       ``test_half_width_input_is_drawn_as_the_table_reads`` in
+       ``tests/test_block.py``. The half_width_input fault itself is not
+       entered yet (``phalatch:fault:half_width_input``).
+   * - R12
+     - A crossing of a_p on Metal2 over VDD at one pair and of a_n on Metal2
+       beside b_p at the other sees different neighbours. About 2 um of
+       Metal2 at minimum space couples 0.16 fF, worth several millivolts on A.
+     - Both crossings are drawn by ``draw_crossing`` in
+       ``phalatch.prims.mirrored`` over the axis dummy, on a body-tied Metal1
+       plate, with a Metal3 piece of fixed size, and spines keep 0.8 um from
+       the axis so no signal track passes within their span.
+     - The ``capmatch`` and ``trip_offset`` figures of the strongarm-9t run
+       under I9. ``test_crossing_layers_follow_metal2`` and
+       ``test_crossing_is_the_only_unmirrored_wiring`` in
+       ``tests/test_mirrored.py`` and
+       ``test_latch_is_its_own_mirror_image_outside_the_crossings`` in
+       ``tests/test_block.py`` check the drawn shapes.
+   * - R13
+     - If each track stays on its own half, a stand-alone cross-coupled ADB
+       pair leaves its gates open and a common-source ADB pair its source, so
+       both fail LVS, and with no choice of crossing layer the 11T puts a_p on
+       Metal2 at both of its pairs.
+     - Each track mirrors its twin, and only a common source and the crossed
+       gates cross the axis. ``cross_coupled`` takes ``metal2``, the gate net
+       that crosses on Metal2, and T7 has an even number of fingers.
+     - The cells ``adb_pair_common``, ``adb_pair_split``,
+       ``adb_pair_unequal``, ``adb_pair_crossed``, ``adb_xcouple_pmos`` and
+       ``adb_xcouple_split`` of ``signoff/prims.toml`` each pass drc and lvs
+       on their own in ``test_adb_cells_pass_drc_and_lvs``. The whole
+       primitives' sign-off run is not in CI yet
+       (``phalatch:signoff:prims_spec``).
+   * - R14
+     - The statement of work asks for a common-centroid pair, and after the
+       change no pair inside the latch is one, with nothing saying why.
+     - The design notes give the reason with figures, and the common-centroid
+       patterns stay in the library.
+     - The section "Why the latch pairs are not common-centroid" of
+       ``doc/strongarm.rst``. The ABBA command line of the statement is not
+       signed off among the primitives yet (``phalatch:signoff:prims_cells``).
 
 Second review
 -------------

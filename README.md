@@ -21,6 +21,7 @@ From the shell:
 
 ```
 phalatch prim pair --device nmos --w 4 --l 0.3 --nf 2 --pattern ABBA --sources split --out build/prims
+phalatch prim pair --device nmos --w 6 --l 0.3 --nf 2 --pattern ADB --sources split
 phalatch prim xcouple --device pmos --w 1 --l 0.2 --nf 2
 phalatch prim switch --device nmos --w 6 --l 0.13 --nf 4
 phalatch prim ring --kind ptap --width 6 --height 4
@@ -43,10 +44,12 @@ cell, netlist, pins = prims.diff_pair("nmos", w=4.0, l=0.3, nf=2, pattern="ABBA"
 
 `w` is each device's total width and `nf` its total number of fingers, in um and counts. A value the kit or the pattern cannot take is refused with a message that names the parameter, and nothing is drawn.
 
+The pattern `ADB` draws the pair side by side as mirror images: A whole on the left, a dummy on the axis, B whole on the right, and a dummy at each outer end. In this form B may have its own width (`wb=`), `cross_coupled` takes `metal2="DA"` or `"DB"` for the gate net that crosses the axis on Metal2 (the other crosses on Metal3), and `diff_pair(..., crossed=True)` takes each gate across the axis to a pin under the other device. The latch uses this form for all three pairs.
+
 | Primitive | Drawn |
 |---|---|
-| `diff_pair` | devices A and B in a common-centroid row with dummies at both ends, sources common (S) or split (SA, SB), gates as pins GA and GB |
-| `cross_coupled` | the same row with each gate wired to the other drain |
+| `diff_pair` | devices A and B in a common-centroid row (ABBA and the like) or side by side as mirror images (ADB), with dummies at both ends, sources common (S) or split (SA, SB), gates as pins GA and GB |
+| `cross_coupled` | the same row with each gate wired to the other drain; in ADB the gates cross the axis as a twisted pair |
 | `switch` | one multi-finger device, dummies optional |
 | `guard_ring` | a closed ptap or ntap ring of tap, contacts and Metal1 round a box |
 
@@ -54,6 +57,10 @@ cell, netlist, pins = prims.diff_pair("nmos", w=4.0, l=0.3, nf=2, pattern="ABBA"
 
 Drain and source columns drop on Metal1 to Metal2 tracks under the row, and the gates of each unit are joined by a poly bar and brought up to tracks above it. Dummies have gate, source and drain tied to the body track. A block joins the tracks of a net with Metal3 spines, one net at a time. The 9T latch has its PMOS rows in one n-well tied along the top, and a ptap ring round the whole cell.
 
+## Benches
+
+The decks in `benches/` are plain ngspice decks that `signoff` runs on the extracted netlist at every locked corner. `phalatch.benches` runs the same decks on any netlist at one corner, with the kit's models, for our own tests. `trip.sp` finds the systematic offset by bisection of the input difference, with no mismatch.
+
 ## Status
 
-The 9T latch is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 261.2 um2 with its guard ring. Its benches, the sizing from the three phases, the 11T latch and the pass array are not built yet, and `signoff/pending` lists them. The design review table is in `doc/design_review.rst`.
+The 9T latch is drawn as its INP half and that half's mirror image (`doc/strongarm.rst`). It is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 243.5 um2 with its guard ring. Its extracted systematic offset lies within 0.074 mV at all seven corners (the project's `trip_offset` row of that run), where the first build with common-centroid rows tripped at +25 mV. The six ADB pair cells of `signoff/prims.toml` pass DRC and LVS on their own. The latch's specification benches, the sizing from the three phases, the 11T latch, the rest of the primitives' sign-off and the pass array are not built yet, and `signoff/pending` lists them. The design review table is in `doc/design_review.rst`.
