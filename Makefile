@@ -7,11 +7,12 @@ PYTHON ?= python3
 VARIANT ?= 9t
 BUILD := build/strongarm_$(VARIANT)
 
-.PHONY: help setup all layout prims test signoff clean
+.PHONY: help setup all sizing layout prims test signoff clean
 
 help:
 	@echo "make setup            install the package and its test tools"
 	@echo "make all              build every layout and netlist"
+	@echo "make sizing           run the phase search into build/sizing/ (copy to phalatch/sizing/ to adopt it)"
 	@echo "make layout           build the latch (VARIANT=9t) into build/strongarm_<variant>/"
 	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
 	@echo "make test             run the tests"
@@ -21,7 +22,10 @@ help:
 setup:
 	$(PYTHON) -m pip install -e .[test]
 
-all: layout prims
+all: sizing layout prims
+
+sizing:
+	$(PYTHON) -m phalatch.sizing --variant $(VARIANT) --out build/sizing
 
 layout:
 	$(PYTHON) -m phalatch.cli block strongarm --variant $(VARIANT)

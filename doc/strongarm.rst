@@ -64,10 +64,11 @@ twin. ``tail`` gets one spine on the axis, below the T3 and T4 crossing.
 .. figure:: strongarm_9t_layout.png
    :width: 60%
 
-   The 9T latch, 11.12 um by 21.90 um with its ptap ring (243.5 um2). Rendered
-   with ``python3 doc/render_layout.py build/strongarm_9t/strongarm.gds
-   doc/strongarm_9t_layout.png --width 700`` from the GDS that ``make layout``
-   builds, the one the strongarm-9t sign-off run of 2026-12-25 checked.
+   The 9T latch with the sizes of the phase search, 11.76 um by 23.40 um with
+   its ptap ring (275.2 um2). Rendered with ``python3 doc/render_layout.py
+   build/strongarm_9t/strongarm.gds doc/strongarm_9t_layout.png --width 700``
+   from the GDS that ``make layout`` builds, the one the strongarm-9t sign-off
+   run of 2026-12-25 with those sizes checked.
 
 Why the latch pairs are not common-centroid
 -------------------------------------------
@@ -87,11 +88,11 @@ patterns stay in the library for mirrors and arrays, where distances are larger.
 Extracted balance
 -----------------
 
-These figures come from the strongarm-9t sign-off run (``signoff run
-signoff/strongarm.toml``) of 2026-12-25 on the mirrored layout. The trip point is
-the ``trip`` bench: bisection of the input difference on the decision at the end
-of the second evaluation phase, 500 MHz clock, VCM 0.6 V, 10 fF on each output,
-no mismatch.
+The trip point is the ``trip`` bench: bisection of the input difference on the
+decision at the end of the second evaluation phase, 500 MHz clock, VCM 0.6 V,
+10 fF on each output, no mismatch. The first two rows come from the sign-off
+runs of 2026-12-25 with the first sizing table, the last from the run with the
+phase search's sizes.
 
 .. list-table:: Systematic offset of the extracted latch, mV
    :header-rows: 1
@@ -112,7 +113,7 @@ no mismatch.
      -
      -
      -
-   * - mirrored halves
+   * - mirrored halves, first table
      - -0.020
      - -0.035
      - +0.012
@@ -120,12 +121,239 @@ no mismatch.
      - +0.027
      - -0.004
      - -0.027
+   * - mirrored halves, searched sizes
+     - +0.020
+     - +0.004
+     - +0.051
+     - -0.129
+     - +0.027
+     - +0.020
+     - +0.027
 
-The ``capmatch`` bench of the same run compares the wiring capacitance of every
-mirrored net and each of its couplings. The totals of INP, b_p and OUTP equal
-their twins' to the last aF, and a_p differs from a_n by 0.010 fF (12.761
-against 12.771 fF). The largest difference is 0.050 fF, a_p to VSS (1.970 fF)
-against a_n to VSS (2.020 fF), with the opposite 0.049 fF on VDD. It comes from
-the twist itself. ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair
-and ``a_n`` over the VSS plate of the NMOS pair, and both plates are at AC
-ground. CLK to A differs by 0.002 fF and tail to A by 0.007 fF.
+The ``capmatch`` bench compares the wiring capacitance of every mirrored net and
+each of its couplings. In the run with the searched sizes the totals of INP,
+b_p and OUTP equal their twins' to the last aF, and a_p differs from a_n by
+0.011 fF (12.104 against 12.115 fF). The largest difference is 0.046 fF, a_p to
+VSS against a_n to VSS, with the opposite difference on VDD. It comes from the
+twist itself. ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and
+``a_n`` over the VSS plate of the NMOS pair, and both plates are at AC ground.
+CLK to A differs by 0.003 fF and tail to A by 0.007 fF.
+
+Sizing
+------
+
+``python3 -m phalatch.sizing`` (``make sizing``) sizes the latch from its
+phases on ngspice sweeps of the kit's devices at each corner
+(``phalatch.sizing.sweeps``, cached in ``build/kit/``). The model in
+``phalatch.sizing.phases`` works on the sweeps directly:
+
+* The NMOS stack (T5 over T3 over T7) is solved for its branch current against
+  the common-mode A voltage, with slopes for the input, T3's gate and the drain.
+* Amplification and regeneration are one trajectory of the A nodes' common mode
+  and difference from the CLK edge. The common mode falls until T1 and T2 carry
+  the stack's current (the stall), and the difference grows from the input's
+  current and the loop gain of both cross-coupled pairs. The output inverters
+  are integrated alongside, and the delay is the winner's output through VDD/2.
+* Energy counts A's recharge (the loser fully, the winner from the stall), B,
+  tail, the output and the current through T1 and T2 until the decision.
+* Offset is Pelgrom's law with the kit's coefficients for each pair, T3 and T4
+  referred through their share of the branch current and T1 and T2 through the
+  gain.
+* Reset is the charger's triode time constant on A and B.
+
+The search takes the slowest corner of each phase for the base sizes from the
+sweeps, holds the stall no more than 4% of VDD under the output inverters'
+threshold at every corner (below that the losing output rises past VDD/2), and
+picks the least energy among sizes that meet 560 ps, 4 mV sigma at tt and
+0.1 mV of memory. Where none does, it picks the least delay. The wiring of the
+mirrored layout (13 fF on each A node, 6 fF on B, 4.5 fF on each output, from
+the capmatch figures) is part of every estimate.
+
+No candidate met all aims, so the committed sizes
+(``phalatch/sizing/strongarm_9t.toml``) are the least delay. The budget that
+``make sizing`` printed on 2026-12-25:
+
+.. code-block:: text
+
+   budget                          tt   ss_hot  ss_cold   ff_hot  ff_cold       sf       fs
+   delay at 1 mV, ps              544      846     1068      520      390      566      532
+   delay, tail L doubled, ps      566      884     1082      552      402      588      552
+   energy, fJ                     145      117       91      240      190      142      148
+   offset sigma, mV              3.96     4.14     3.59     4.50     3.95     3.87     4.06
+     from T5, T6, mV             3.30     3.33     3.24     3.40     3.30     3.28     3.32
+     from T3, T4, mV             1.95     2.22     1.44     2.70     1.95     1.81     2.10
+     from T1, T2, mV             0.99     1.09     0.51     1.17     0.95     0.98     1.02
+   amplification gain             6.2      5.6     12.0      5.2      6.4      6.2      6.0
+   t_amp, ps                      206      292      340      184      152      222      192
+   regeneration tau, ps          55.2     94.1    162.9     55.9     38.8     58.0     54.9
+   C_A, fF                       33.6     32.9     31.9     35.1     34.5     33.3     34.0
+   reset tau, ps                 45.5     66.0     54.9     37.6     30.8     40.2     49.9
+   reset residual, mV         5.2e-07  0.00038  1.9e-05  6.2e-09  1.9e-11  3.1e-08  3.5e-06
+   memory at the input, uV    8.5e-05    0.069   0.0016  1.2e-06    3e-09    5e-06  0.00058
+   losing output's peak, VDD     0.00     0.00     0.00     0.00     0.00     0.00     0.00
+   slowest corner of each phase: delay ss_cold, energy ff_hot, memory ss_hot, reset ss_hot,
+   amplification ss_cold, regeneration ss_cold, losing output tt
+
+.. list-table:: The searched sizes
+   :header-rows: 1
+
+   * - Device
+     - W, um
+     - L, um
+     - Fingers
+   * - T5, T6
+     - 6.0
+     - 0.5
+     - 2
+   * - T3, T4
+     - 3.0
+     - 0.2
+     - 2
+   * - T1, T2
+     - 2.0
+     - 0.13
+     - 2
+   * - CT1, CT2
+     - 2.0
+     - 0.13
+     - 1
+   * - T7
+     - 6.0
+     - 0.13
+     - 4
+   * - IP1, IP2
+     - 0.5
+     - 0.13
+     - 1
+   * - IN1, IN2
+     - 1.0
+     - 0.13
+     - 1
+
+The estimates are compared with the benches on the schematic, which has no
+wiring, in ``tests/test_sizing.py``. Delay at tt and energy at ff_hot agree
+within 40%. The reset residual does not: the model gives 8.5e-9 mV at ss_hot
+against 0.0245 mV from the decide bench, because what is left of A minus A' at
+the end of reset comes from B and B' recharging slowly through T5 and T6, which
+the model leaves out. That case is listed as a miss in ``signoff/pending``.
+
+Measured after extraction
+-------------------------
+
+The strongarm-9t sign-off run of 2026-12-25 with the searched sizes, at every
+locked corner. The delay bench uses a 4 ns evaluation phase, so a latch slower
+than the 500 MHz half-period still gives its delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - sf
+     - fs
+     - Limit
+   * - delay at +1 / -1 mV, ps
+     - 604 / 609
+     - 965 / 972
+     - 1259 / 1256
+     - 535 / 560
+     - 419 / 428
+     - 619 / 624
+     - 596 / 602
+     - 700
+   * - energy, fJ
+     - 133
+     - 100
+     - none
+     - 222
+     - 171
+     - 131
+     - 134
+     - 120
+   * - wrong of 34 decisions
+     - 0
+     - 0
+     - 33
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - reset leakage at 27 C, nA
+     - 0.28
+     - 0.028
+     - 0.028
+     - 2.0
+     - 2.0
+     - 0.33
+     - 0.44
+     - 50
+
+At ss_cold the latch needs 1.26 ns to resolve 1 mV, longer than the 1 ns
+evaluation phase, so 33 of its 34 decisions are wrong and the energy bench,
+which needs right decisions, gives no figure. Delay misses at ss_hot and ss_cold
+and energy at five corners. These rows stay in ``signoff/pending``.
+
+Sizing attempts
+~~~~~~~~~~~~~~~
+
+Attempt 1 is the search above with the present layout: delay 1259 ps at
+ss_cold and 972 ps at ss_hot, energy 222 fJ at ff_hot. The model puts the cause
+in the A nodes. Wiring is 12 fF of their 34 fF, and the stall rule needs T1 and
+T2 of 2 um and an output NMOS of 1 um, which load A further. Run by
+``phases.search`` with no wiring on A (2 fF on B, 3 fF on each output), the
+same search picks sizes the model puts at 660 ps at ss_cold and 164 fJ at
+ff_hot, so the energy row looks out of reach with this topology and offset aim,
+as the sizing study of the design review (R16) found. Attempts 2 and 3, a layout with less
+wiring on A and a second search, are not made yet.
+
+The tail fault
+~~~~~~~~~~~~~~
+
+Doubling T7's L moves the delay by 0.8% at ss_cold (1259.4 to 1269.4 ps) and
+3% at ss_hot (971.9 to 999.3 ps). The delay row fails without the fault, so
+tail_l_doubled cannot be caught there and is listed. The datasheet's delay row
+(``delay_datasheet``, our own) is set at the worst corner's 1259.4 ps plus 0.5%,
+1265 ps, and tail_l_doubled_datasheet fails it.
+
+Benches
+-------
+
+The decks are in ``benches/`` and each prints the figures its rows read.
+``phalatch.characterise.decisions`` judges the waveforms they write: a decision
+is right only when the winner crosses VDD/2 and is above it at the end of the
+evaluation phase while the loser stays below VDD/2 throughout.
+
+.. list-table:: One run of each bench on the extracted latch at tt
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Time, s
+   * - trip
+     - bisection over +-128 mV, 17 transients of two clock periods
+     - 11.8
+   * - delay
+     - one decision each at +1 mV and -1 mV, 4 ns evaluation
+     - 9.8
+   * - decide
+     - 34 decisions at 500 MHz
+     - 15.5
+   * - energy
+     - 16 decisions at 500 MHz
+     - 6.1
+   * - leakage
+     - operating point with CLK low
+     - 1.7
+   * - capmatch
+     - reads the extracted netlist, no simulation
+     - 1.5
+
+The times are wall-clock of ``signoff sim signoff/strongarm.toml BENCH
+--corner tt``, which includes about 1.5 s of extraction, on this 8-core machine
+on 2026-12-25. A whole sign-off run of strongarm-9t with its faults took about
+3 minutes.

@@ -1,18 +1,33 @@
-"""The hand-written decks of benches/, run on a chosen netlist at one corner."""
+"""The hand-written decks of benches/ and their post-processors, run on a chosen netlist at one corner."""
 
 from __future__ import annotations
 
 import math
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from phalatch import kit as kits
 from phalatch import spice
+from phalatch.errors import ToolError
 from phalatch.spice import SpiceError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 TRIP = BENCHES / "trip.sp"
+DELAY = BENCHES / "delay.sp"
+DECIDE = BENCHES / "decide.sp"
+ENERGY = BENCHES / "energy.sp"
+LEAKAGE = BENCHES / "leakage.sp"
+
+# The post-processors of signoff/strongarm.toml, which read the files that each deck writes
+DECISIONS = "python3 -m phalatch.characterise.decisions"
+POSTS = {
+    DELAY: f"{DECISIONS} delay delay_plus.txt delay_minus.txt",
+    DECIDE: f"{DECISIONS} decide decide.txt --decisions 34",
+    ENERGY: f"{DECISIONS} energy energy.txt --decisions 16 --skip 2",
+}
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
@@ -67,19 +82,79 @@ def deck(bench, netlist, corner: Corner = TYPICAL, kit: kits.Kit | None = None) 
     return "\n".join([title, *kept, *corner_lines, ".end"]) + "\n"
 
 
+class PostError(ToolError):
+    tool = "post-processor"
+
+
+def every_value(log: str) -> dict[str, list[float]]:
+    values = {}
+    for line in log.splitlines():
+        match = spice.VALUE_LINE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
+def post_process(command: str, folder, corner: Corner = TYPICAL, kit: kits.Kit | None = None,
+                 timeout_s: float = 600) -> str:
+    """Run a post-processor on a run folder from the project's root, as signoff does, and return its output."""
+    kit = kit or kits.load()
+    folder = Path(folder).resolve()
+    if not folder.is_dir():
+        raise FileNotFoundError(f"run folder {folder} does not exist")
+    env = kit.env()
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_PROCESS=corner.process,
+               SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_TEMP=f"{corner.temp:g}")
+    try:
+        result = subprocess.run(
+            ["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=env,
+            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, errors="replace", timeout=timeout_s,
+        )
+    except subprocess.TimeoutExpired:
+        raise PostError(f"{command!r} timed out after {timeout_s:g} s on {folder}") from None
+
+    log = result.stdout
+    (folder / "post.log").write_text(log)
+    if result.returncode != 0:
+        raise PostError(f"{command!r} exited with status {result.returncode} on {folder}", log)
+    return log
+
+
+def simulate(bench, netlist, folder, corner: Corner = TYPICAL, kit: kits.Kit | None = None,
+             timeout_s: float = 600, post: str | None = None) -> dict[str, list[float]]:
+    """Every figure that the deck and then its post-processor print, each with all its values."""
+    return _outcome(bench, netlist, folder, corner, kit, timeout_s, post)[0]
+
+
 def run(bench, netlist, folder, figures, corner: Corner = TYPICAL,
-        kit: kits.Kit | None = None, timeout_s: float = 600) -> dict[str, float]:
+        kit: kits.Kit | None = None, timeout_s: float = 600, post: str | None = None) -> dict[str, float]:
     figures = [figures] if isinstance(figures, str) else list(figures)
     if not figures:
         raise ValueError("name at least one figure that the bench must print")
-    kit = kit or kits.load()
-    text = deck(bench, netlist, corner, kit)
-    result = spice.run(text, folder, kit, timeout_s)
+    values, log = _outcome(bench, netlist, folder, corner, kit, timeout_s, post)
 
-    missing = [name for name in figures if name not in result.values]
+    missing = [name for name in figures if name not in values]
     if missing:
         raise SpiceError(
-            f"{Path(bench).name} on {Path(netlist).name} printed no {', '.join(missing)} in {folder}",
-            result.log,
+            f"{Path(bench).name} on {Path(netlist).name} printed no {', '.join(missing)} in {folder}", log,
         )
-    return {name: result.values[name] for name in figures}
+    repeated = [name for name in figures if len(values[name]) > 1]
+    if repeated:
+        raise SpiceError(
+            f"{Path(bench).name} on {Path(netlist).name} printed {', '.join(repeated)} more than once "
+            f"in {folder}; simulate() gives every value", log,
+        )
+    return {name: values[name][0] for name in figures}
+
+
+def _outcome(bench, netlist, folder, corner, kit, timeout_s, post):
+    kit = kit or kits.load()
+    text = deck(bench, netlist, corner, kit)
+    log = spice.run(text, folder, kit, timeout_s).log
+    values = every_value(log)
+    if post is not None:
+        output = post_process(post, folder, corner, kit, timeout_s)
+        values.update(every_value(output))
+        log = f"{log}\n{output}"
+    return values, log

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from phalatch import devices, kit, prims, sizing
+from phalatch.sizing import phases, report, sweeps
 from phalatch.prims import geometry as geo
 
 
@@ -55,6 +56,9 @@ def _block(arguments):
 
     result = strongarm.build(arguments.variant, arguments.out)
     print(sizing.format_table(result.table))
+    print()
+    print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS))))
+    print()
     print(f"area {result.area_um2:.1f} um2 ({result.width_um:.2f} x {result.height_um:.2f} um, guard ring included)")
     print(f"wrote {result.gds}, {result.netlist}")
     return 0
@@ -102,7 +106,8 @@ def main(argv=None):
         if arguments.command == "prim":
             return _prim(arguments)
         return _block(arguments)
-    except (prims.ParameterError, ValueError, kit.KitError, devices.DeviceError) as error:
+    except (prims.ParameterError, ValueError, kit.KitError, devices.DeviceError, sweeps.CacheError,
+            sweeps.SpiceError) as error:
         print(f"phalatch: {error}", file=sys.stderr)
         return 2
 

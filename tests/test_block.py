@@ -31,7 +31,7 @@ def netlist_devices(text):
 
 def test_schematic_netlists_under_a_foreign_pdk(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
-    table = sizing.first_table("9t")
+    table = sizing.table("9t")
     schematic.write(tmp_path / "strongarm.sch", strongarm.PORTS, table, "tests")
     text = schematic.netlist(tmp_path / "strongarm.sch", tmp_path / "strongarm.spice")
     assert "sg13_lv_nmos" in text and "sg13_lv_pmos" in text
@@ -78,7 +78,7 @@ def test_every_port_is_labelled_in_the_top_cell(latch):
 
 def test_unknown_variant():
     with pytest.raises(ValueError, match="variant"):
-        sizing.first_table("11t")
+        sizing.table("11t")
 
 
 def test_netlist_of_a_missing_schematic_fails(tmp_path):
@@ -173,7 +173,7 @@ def test_latch_is_its_own_mirror_image_outside_the_crossings(latch):
 def test_half_width_input_is_drawn_as_the_table_reads(tmp_path):
     cache = devices.Cache(kit.load(), ROOT / "build" / "devices")
     table = [dataclasses.replace(device, w=device.w / 2) if device.name == "T5" else device
-             for device in sizing.first_table("9t")]
+             for device in sizing.table("9t")]
     layout = kdb.Layout()
     layout.dbu = 0.001
     top, _ = strongarm.draw(layout, table, cache)

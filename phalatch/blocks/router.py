@@ -48,8 +48,10 @@ class Router:
         self.segments.append(Segment(net, box))
 
     def _free(self, net, x, low, high):
+        """No spine within spacing, except one of the same net on the same line, which merges."""
         trial = Spine(net, x, low, high).box().enlarged(geo.SPINE_SPACE, geo.SPINE_SPACE)
-        return all(spine.net == net or not trial.overlaps(spine.box()) for spine in self.spines)
+        return all((spine.net == net and abs(spine.x - x) < 1e-6) or not trial.overlaps(spine.box())
+                   for spine in self.spines)
 
     def _candidates(self, left, right):
         left, right = left + VIA_END, right - VIA_END

@@ -21,7 +21,7 @@ RING_MARGIN = 0.60
 TIE_GAP = 0.30
 VIA_STEP = 0.80
 KEEPOUT = 0.80            # spines stay this far from the axis, clear of the crossings
-ROUTE_ORDER = ["CLK", "a_p", "OUTP", "b_p", "VDD", "VSS", "INP"]
+ROUTE_ORDER = ["CLK", "VDD", "a_p", "OUTP", "b_p", "VSS", "INP"]
 AXIS_NETS = ["tail"]
 TWINS = {"a_p": "a_n", "b_p": "b_n", "OUTP": "OUTN", "INP": "INN"}
 
@@ -229,7 +229,7 @@ def _label_ports(canvas, router, segments, tie_track, ring_side):
 
 def build(variant="9t", folder=None, cache=None):
     """Write the latch's layout, schematic and LVS netlist into build/strongarm_<variant>/."""
-    table = sizing.first_table(variant)
+    table = sizing.table(variant)
     folder = Path(folder or f"build/strongarm_{variant}")
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -101,9 +101,11 @@ class Half:
         for dummy in self.units[1:]:
             tie_dummy(self.side, dummy, body_y)
 
-    def track(self, u_in, y):
+    def track(self, u_in, y, full=True):
+        """A track of the device's own net from u_in outwards, over the outer dummies where full."""
         half = geo.TRACK_WIDTH / 2
-        return self.side.box("Metal2", u_in, y - half, self.outer + INNER_OVERHANG, y + half)
+        end = self.outer if full else self.device.activ.right
+        return self.side.box("Metal2", u_in, y - half, end + INNER_OVERHANG, y + half)
 
 
 def check_metal2(gates, metal2):
@@ -160,17 +162,19 @@ def adb_pair(kind, w, wb, l, nf, dummies, sources, gates, metal2, canvas, cache)
     low = "X" if gates == "crossed" else "D"
     pins = []
 
-    def own_track(half, name, y, net, linked, pin=True):
+    # drain tracks and the low tracks of crossed gates reach over the dummies, where the block lands its
+    # spines; gate and split source tracks stop at the device
+    def own_track(half, name, y, net, linked, pin=True, full=False):
         u_in = CROSS_X - TRACK_END if linked else half.device.activ.left - INNER_OVERHANG
-        box = half.track(u_in, y)
+        box = half.track(u_in, y, full)
         if pin:
             pins.append(geo.Pin(name, "Metal2", box, net))
 
-    own_track(left, "DA", below_y["D"], "DA", crossing and low == "D")
-    own_track(right, "DB", below_y["D"], "DB", crossing and low == "D")
+    own_track(left, "DA", below_y["D"], "DA", crossing and low == "D", full=True)
+    own_track(right, "DB", below_y["D"], "DB", crossing and low == "D", full=True)
     if gates == "crossed":
-        own_track(left, "GB", below_y["X"], "GB", True)
-        own_track(right, "GA", below_y["X"], "GA", True)
+        own_track(left, "GB", below_y["X"], "GB", True, full=True)
+        own_track(right, "GA", below_y["X"], "GA", True, full=True)
     own_track(left, "GA", gate_y, gate_a, crossing, pin=not crossing)
     own_track(right, "GB", gate_y, gate_b, crossing, pin=not crossing)
 

@@ -1,0 +1,25 @@
+* A behavioural strongarm whose figures follow from its parts: a 300 ps delay, 50 fF
+* charged from VDD once a cycle, 120 Mohm from VDD to VSS and A 0.25 mV above A'
+.subckt strongarm CLK INP INN OUTP OUTN VDD VSS
+
+* Outputs follow CLK on the side of the higher input, through matched 300 ps lines
+BP SOURCEP VSS V = 2 * V(CLK, VSS) * (V(INP, INN) > 0)
+BN SOURCEN VSS V = 2 * V(CLK, VSS) * (V(INN, INP) > 0)
+RSP SOURCEP LINEP 50
+RSN SOURCEN LINEN 50
+TP LINEP VSS OUTP VSS Z0=50 TD=300p
+TN LINEN VSS OUTN VSS Z0=50 TD=300p
+RLP OUTP VSS 50
+RLN OUTN VSS 50
+
+* Charged in reset, emptied in evaluation
+SCHARGE VDD STORE VDD CLK SWITCH
+SEMPTY STORE VSS CLK VSS SWITCH
+CSTORE STORE VSS 50f
+.model SWITCH sw vt=0.6 vh=0 ron=1k roff=1e12
+
+* Reset current and A nodes
+RLEAK VDD VSS 120meg
+BA_P a_p VSS V = V(VDD, VSS)
+BA_N a_n VSS V = V(VDD, VSS) - 0.25m
+.ends

@@ -7,6 +7,7 @@ phalatch draws matched devices for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, xschem, ngspice and the `signoff` command. Every process we start gets `PDK=ihp-sg13g2`, whatever the shell has.
 
 ```
+make sizing      # the phase search, into build/sizing/
 make signoff     # build the 9T latch and run the sign-off on it
 make test        # the tests
 ```
@@ -57,10 +58,24 @@ The pattern `ADB` draws the pair side by side as mirror images: A whole on the l
 
 Drain and source columns drop on Metal1 to Metal2 tracks under the row, and the gates of each unit are joined by a poly bar and brought up to tracks above it. Dummies have gate, source and drain tied to the body track. A block joins the tracks of a net with Metal3 spines, one net at a time. The 9T latch has its PMOS rows in one n-well tied along the top, and a ptap ring round the whole cell.
 
+## Sizing
+
+`make sizing` runs the phase search of `phalatch.sizing` on ngspice sweeps of the kit's devices (cached in `build/kit/`) and writes its choice to `build/sizing/strongarm_9t.toml`. The committed copy in `phalatch/sizing/` is what the schematic and the layout read, and `signoff` checks that it equals a fresh search. `phalatch block strongarm` prints the budget at every corner: delay at 1 mV, the same with the tail's L doubled, energy, offset sigma by pair, reset residual and the memory it leaves at the input.
+
 ## Benches
 
-The decks in `benches/` are plain ngspice decks that `signoff` runs on the extracted netlist at every locked corner. `phalatch.benches` runs the same decks on any netlist at one corner, with the kit's models, for our own tests. `trip.sp` finds the systematic offset by bisection of the input difference, with no mismatch.
+The decks in `benches/` are plain ngspice decks that `signoff` runs on the extracted netlist at every locked corner. `phalatch.benches` runs the same decks on any netlist at one corner, with the kit's models, for our own tests, and `phalatch.characterise.decisions` judges the waveforms they write.
+
+| Deck | Figures |
+|---|---|
+| `trip.sp` | `offset_mv`, the systematic offset by bisection, no mismatch |
+| `delay.sp` | `delay_ps` at +1 mV and -1 mV |
+| `decide.sp` | `wrong`, `count` and `reset_residual_mv` over 34 decisions at 500 MHz |
+| `energy.sp` | `energy_fj` per decision at 500 MHz |
+| `leakage.sp` | `reset_na` with CLK low |
 
 ## Status
 
-The 9T latch is drawn as its INP half and that half's mirror image (`doc/strongarm.rst`). It is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 243.5 um2 with its guard ring. Its extracted systematic offset lies within 0.074 mV at all seven corners (the project's `trip_offset` row of that run), where the first build with common-centroid rows tripped at +25 mV. The six ADB pair cells of `signoff/prims.toml` pass DRC and LVS on their own. The latch's specification benches, the sizing from the three phases, the 11T latch, the rest of the primitives' sign-off and the pass array are not built yet, and `signoff/pending` lists them. The design review table is in `doc/design_review.rst`.
+The 9T latch is drawn as its INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`). It is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 275.2 um2 with its guard ring, and its extracted systematic offset lies within 0.13 mV at all seven corners. In that run of 2026-12-25 the leakage row is met at every corner, and the decisions row at every corner but ss_cold. Delay (1259 ps at ss_cold, 972 ps at ss_hot against 700 ps) and energy (222 fJ at ff_hot against 120 fJ) are not met, and `signoff/pending` lists them with their figures. The offset benches, the 11T latch, the rest of the primitives' sign-off and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+
+`make test` leaves out the test cases that `signoff/pending` lists as misses (rows `phalatch:miss:...`), and `python3 -m pytest --listed-misses` runs only those. CI runs both, and fails when a listed miss starts to pass.
