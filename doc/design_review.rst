@@ -36,12 +36,18 @@ Findings
        is slower than ss_cold, because hole mobility falls faster than VTP at
        125 C). The decide bench prints A minus A' at the end of each reset and
        adds a +50 mV decision followed by a -1 mV one.
-     - Not built yet. The first sizing table (``first_table`` in
-       ``phalatch.sizing``) gives CT1 and CT2 1.0 um by 0.13 um, aimed at eight
-       time constants, but there is no sizing from the phases and no decide or
-       offset bench. The rows ``strongarm:spec:decisions``,
-       ``phalatch:sizing:phases`` and ``phalatch:bench:offset`` (for the
-       hysteresis at 500 MHz) track them.
+     - The decide bench (``benches/decide.sp``, judged by
+       ``phalatch.characterise.decisions``) prints A minus A' at the end of
+       each reset under the alternating inputs, and adds a +50 mV decision
+       followed by a -1 mV one. In the strongarm-9t run of 2026-12-25 the
+       decisions row was met at six corners and failed at ss_cold, where the
+       latch is too slow for the 1 ns evaluation phase, not for memory. The
+       sizing takes its slowest reset corner from the sweeps (ss_hot,
+       ``test_slowest_reset_corner_comes_from_the_sweeps``). Its residual
+       estimate does not match the bench (8.5e-9 against 0.0245 mV at ss_hot
+       on the schematic), which is listed as
+       ``phalatch:miss:sizing_reset_residual``. The offset bench's hysteresis
+       is not built yet (``phalatch:bench:offset``).
    * - R2
      - high
      - An input device at half width needs about 46 to 69 mV of input to
@@ -70,10 +76,14 @@ Findings
        tail_l_doubled_datasheet, must fail the datasheet's guaranteed delay,
        which is a binding row of our own at the worst-corner figure plus a
        stated margin.
-     - Not built yet. The rows ``phalatch:fault:tail_l_doubled``,
-       ``strongarm:spec:delay``, ``phalatch:sizing:phases`` (for the doubled
-       tail delay) and ``phalatch:view:datasheet`` (for the guaranteed delay)
-       track them.
+     - The faults tail_l_doubled and tail_l_doubled_datasheet of
+       ``signoff/strongarm.toml``. The delay row fails without the fault
+       (1259.4 ps at ss_cold), so tail_l_doubled is listed as
+       ``strongarm:faults:tail_l_doubled`` with 1269.4 ps faulted. The
+       datasheet row ``delay_datasheet`` at 1265 ps (1259.4 ps plus 0.5%)
+       catches it, with 1269.4 ps past the limit, in the CI run of the
+       commit that added it. The sizing prints the doubled-tail delay at
+       every corner (``test_doubled_tail_is_slower``).
    * - R4
      - high
      - In the 9T latch T3 has its drain on B, its source on tail and its gate
@@ -128,12 +138,17 @@ Findings
        variant with every term, and prefers a higher amplification gain to more
        latch area. A row that analysis and three recorded attempts show to be
        out of reach for a variant stays listed with its best figure.
-     - Not built yet. The energy bench at ff_hot for both variants is to be
-       compared with the sizing's tally, and a Monte Carlo run is to put
-       mismatch on one pair at a time. The rows ``phalatch:sizing:phases``,
-       ``strongarm:spec:energy``, ``strongarm:spec:offset_sigma``,
-       ``phalatch:bench:kickback`` and ``phalatch:block:strongarm_11t`` track
-       them.
+     - ``phalatch.sizing.phases`` closes delay, energy, offset, memory and
+       the losing output's stall together in one search, with the A nodes'
+       wiring from the extraction. Its energy estimate at ff_hot agrees with
+       the energy bench on the schematic within 40%
+       (``test_energy_estimate_at_ff_hot``). No size met every aim, and the
+       strongarm-9t run of 2026-12-25 gave 222 fJ at ff_hot, so the energy
+       row stays in ``strongarm:spec:energy`` as attempt 1 of 3 (section
+       Sizing attempts of ``doc/strongarm.rst``). The Monte Carlo with one
+       pair at a time, kickback and the 11T are not built yet
+       (``strongarm:spec:offset_sigma``, ``phalatch:bench:kickback``,
+       ``phalatch:block:strongarm_11t``).
    * - R7
      - medium
      - A patch that halves an input device of the 9T sizing also runs in the
@@ -158,10 +173,11 @@ Findings
      - The two-stage ramp of R2, one timed sample of every bench recorded in
        the budget (phalatch architecture, section Budgets), and runs scheduled
        so that simulations never outnumber cores.
-     - Not built yet. There are no benches to time
-       (``phalatch:xschem:benches``). ``.ci/run`` prints the wall time of each
-       sign-off run and of the whole job, and the sign-off report records the
-       seconds taken by each check.
+     - One run of every bench on the extracted latch at tt is timed in
+       section Benches of ``doc/strongarm.rst`` (decide 15.5 s, trip 11.8 s,
+       delay 9.8 s). ``.ci/run`` prints the wall time of each sign-off run and
+       of the whole job (179 s on 8 cores for the commit that added the
+       benches). The offset bench, the costliest, is not built yet.
    * - R9
      - medium
      - The kit has no version number (its files are dated 1970 and its
