@@ -6,25 +6,14 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from phalatch import devices, kit, prims
+from phalatch import prims
 from phalatch.blocks import cells
 from phalatch.prims import geometry, mirrored
 
-from test_prims import Wiring, parse
+from test_prims import Wiring, cache, parse  # noqa: F401 (cache is a fixture)
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell"]
-
-
-@pytest.fixture(scope="module")
-def cache():
-    return devices.Cache(kit.load(), ROOT / "build" / "devices")
-
-
-def new_layout():
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    return layout
 
 
 def region(cell, name):
