@@ -7,7 +7,13 @@ PYTHON ?= python3
 VARIANT ?= 9t
 BUILD := build/strongarm_$(VARIANT)
 
-.PHONY: help setup all sizing layout prims test signoff clean
+# Monte Carlo of the offset at tt
+MC_BENCH ?= offset
+MC_SAMPLES ?= 500
+MC_CORES ?= 4
+MC_OUT := build/mc/$(MC_BENCH)
+
+.PHONY: help setup all sizing layout prims test signoff mc clean
 
 help:
 	@echo "make setup            install the package and its test tools"
@@ -17,6 +23,7 @@ help:
 	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
 	@echo "make test             run the tests"
 	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
+	@echo "make mc               build, then $(MC_SAMPLES) mismatch samples of the offset at tt into $(MC_OUT)/, with its histogram"
 	@echo "make clean            remove build/"
 
 setup:
@@ -42,6 +49,13 @@ test:
 
 signoff: layout
 	signoff run signoff/strongarm.toml -D variant=$(VARIANT)
+
+# A missed offset row still gets its summary and histogram, and the target then fails with signoff's status
+mc: layout
+	signoff sim signoff/strongarm.toml $(MC_BENCH) -D variant=$(VARIANT) --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT); \
+	status=$$?; \
+	$(PYTHON) -m phalatch.characterise.montecarlo summary $(MC_OUT)/spec --figure $(MC_BENCH).offset_mv --samples $(MC_SAMPLES) --histogram $(MC_OUT)/offset_histogram.png || exit $$?; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ from phalatch.spice import SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 TRIP = BENCHES / "trip.sp"
+OFFSET = BENCHES / "offset.sp"
 DELAY = BENCHES / "delay.sp"
 DECIDE = BENCHES / "decide.sp"
 ENERGY = BENCHES / "energy.sp"
@@ -24,6 +25,7 @@ LEAKAGE = BENCHES / "leakage.sp"
 # The post-processors of signoff/strongarm.toml, which read the files that each deck writes
 DECISIONS = "python3 -m phalatch.characterise.decisions"
 POSTS = {
+    OFFSET: "python3 -m phalatch.characterise.offset offset_coarse.txt offset_up.txt offset_down.txt",
     DELAY: f"{DECISIONS} delay delay_plus.txt delay_minus.txt",
     DECIDE: f"{DECISIONS} decide decide.txt --decisions 34",
     ENERGY: f"{DECISIONS} energy energy.txt --decisions 16 --skip 2",
