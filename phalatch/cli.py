@@ -57,7 +57,8 @@ def _block(arguments):
     result = strongarm.build(arguments.variant, arguments.out)
     print(sizing.format_table(result.table))
     print()
-    print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS))))
+    print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS),
+                                              variant=arguments.variant)))
     print()
     print(f"area {result.area_um2:.1f} um2 ({result.width_um:.2f} x {result.height_um:.2f} um, guard ring included)")
     print(f"wrote {result.gds}, {result.netlist}")

@@ -78,7 +78,41 @@ def test_every_port_is_labelled_in_the_top_cell(latch):
 
 def test_unknown_variant():
     with pytest.raises(ValueError, match="variant"):
-        sizing.table("11t")
+        sizing.table("13t")
+
+
+@pytest.fixture(scope="module")
+def latch_11t(tmp_path_factory):
+    cache = devices.Cache(kit.load(), ROOT / "build" / "devices")
+    return strongarm.build("11t", tmp_path_factory.mktemp("strongarm_11t"), cache)
+
+
+def test_latch_is_the_11t_topology(latch_11t):
+    sizes = sizing.by_name(latch_11t.table)
+    assert (sizes["CT3"].drain, sizes["CT4"].drain) == ("b_p", "b_n")
+    assert (sizes["T3"].drain, sizes["T3"].gate, sizes["T3"].source) == ("a_p", "a_n", "b_p")
+    assert (sizes["T4"].drain, sizes["T4"].gate, sizes["T4"].source) == ("a_n", "a_p", "b_n")
+    assert (sizes["T5"].drain, sizes["T5"].gate, sizes["T5"].source) == ("b_p", "INP", "tail")
+    found = netlist_devices(latch_11t.netlist.read_text())
+    assert set(found) == set(sizes)
+
+
+def test_committed_11t_schematic_matches_the_table(latch_11t):
+    assert (ROOT / "xschem" / "strongarm_11t.sch").read_text() == latch_11t.schematic.read_text()
+
+
+def test_11t_is_its_own_mirror_image_outside_the_crossings(latch_11t):
+    layout = kdb.Layout()
+    layout.read(str(latch_11t.gds))
+    top = layout.top_cell()
+    span = mirrored.CROSS_X + mirrored.TRACK_END
+    crossings = kdb.Region(kdb.DBox(-span, -1000, span, 1000).to_itype(layout.dbu))
+    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell"]:
+        shapes = kdb.Region(top.begin_shapes_rec(layout.layer(*geometry.layer_numbers(name)))).merged()
+        odd = shapes ^ shapes.transformed(kdb.Trans(kdb.Trans.M90))
+        if name in ("Metal2", "Via2", "Metal3"):
+            odd -= crossings
+        assert odd.is_empty(), f"{name} is not mirror symmetric: {odd.bbox().to_dtype(layout.dbu)}"
 
 
 def test_netlist_of_a_missing_schematic_fails(tmp_path):

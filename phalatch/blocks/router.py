@@ -38,11 +38,12 @@ class Spine:
 
 
 class Router:
-    def __init__(self, step=0.05, limit=None):
+    def __init__(self, step=0.05, limit=None, outer=()):
         self.segments = []
         self.spines = []
         self.step = step
         self.limit = limit          # spines stay at x <= limit where set
+        self.outer = set(outer)     # nets whose spines go as far left as they can, not to the middle
 
     def add(self, net, box):
         self.segments.append(Segment(net, box))
@@ -53,7 +54,7 @@ class Router:
         return all((spine.net == net and abs(spine.x - x) < 1e-6) or not trial.overlaps(spine.box())
                    for spine in self.spines)
 
-    def _candidates(self, left, right):
+    def _candidates(self, left, right, net=None):
         left, right = left + VIA_END, right - VIA_END
         if self.limit is not None:
             right = min(right, self.limit)
@@ -61,6 +62,8 @@ class Router:
             return []
         count = int((right - left) / self.step)
         points = [geo.snap(left + index * self.step) for index in range(count + 1)]
+        if net in self.outer:
+            return points
         middle = (left + right) / 2
         return sorted(points, key=lambda x: (abs(x - middle), x))
 
@@ -79,7 +82,7 @@ class Router:
                     spine.vias += [segment.y, target.y]
                     return True
 
-        for x in self._candidates(left, right):
+        for x in self._candidates(left, right, segment.net):
             if self._free(segment.net, x, low, high):
                 self.spines.append(Spine(segment.net, x, low, high, [segment.y, target.y]))
                 return True
@@ -120,14 +123,14 @@ class Router:
         return None
 
 
-def route_mirrored(segments, order, twins, keepout, axis_nets=()):
+def route_mirrored(segments, order, twins, keepout, axis_nets=(), outer=()):
     """Route the left half (x < 0) and mirror every spine onto the right half.
 
     segments are (net, box) pairs of both halves; a segment that crosses the axis is routed on its left
     part. twins maps each left net to its right twin; common nets map to themselves. Spines keep
     keepout away from the axis, except that each of axis_nets gets one spine on the axis itself.
     """
-    router = Router(limit=-keepout)
+    router = Router(limit=-keepout, outer=outer)
     for net in axis_nets:
         crossing = [box for name, box in segments if name == net and box.left + VIA_END <= 0 <= box.right - VIA_END]
         if len(crossing) < 2:

@@ -16,13 +16,15 @@ PORTS = [("CLK", "in"), ("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", 
          ("VDD", "inout"), ("VSS", "inout")]
 ROW_GAP = 0.25
 SIDE_GAP = 0.50
+WELL_SIDE_GAP = -0.15      # PMOS switches in one n-well may overlap their well margins, tracks 0.27 um apart
 AXIS_GAP = 1.80           # between CT1 and CT2, room for the two CLK spines
 RING_MARGIN = 0.60
 TIE_GAP = 0.30
 VIA_STEP = 0.80
 KEEPOUT = 0.80            # spines stay this far from the axis, clear of the crossings
-ROUTE_ORDER = ["CLK", "VDD", "a_p", "OUTP", "b_p", "VSS", "INP"]
+ROUTE_ORDER = ["CLK", "VDD", "OUTP", "a_p", "b_p", "VSS", "INP"]
 AXIS_NETS = ["tail"]
+OUTER_NETS = ["OUTP"]      # the output's spine keeps to the cell's edge, away from A
 TWINS = {"a_p": "a_n", "b_p": "b_n", "OUTP": "OUTN", "INP": "INN"}
 
 
@@ -61,7 +63,7 @@ class Build:
     table: list
 
 
-def _primitives(layout, table, cache):
+def _primitives(layout, table, cache, variant="9t"):
     sizes = sizing.by_name(table)
     common = dict(layout=layout, labels=False, cache=cache)
 
@@ -83,6 +85,22 @@ def _primitives(layout, table, cache):
     # a_p crosses on Metal2 at the PMOS pair and on Metal3 at the NMOS pair
     latch_p = pair(prims.cross_coupled, "T1", "T2", {"DA": "a_p", "DB": "a_n", "S": "VDD", "B": "VDD"},
                    sources="common", metal2="DA")
+    if variant == "11t":
+        latch_n = pair(prims.cross_coupled, "T3", "T4",
+                       {"DA": "a_p", "DB": "a_n", "SA": "b_p", "SB": "b_n", "B": "VSS"},
+                       sources="split", metal2="DB")
+        inputs = pair(prims.diff_pair, "T5", "T6",
+                      {"DA": "b_p", "DB": "b_n", "GA": "INP", "GB": "INN", "S": "tail", "B": "VSS"},
+                      sources="common")
+        return [
+            [switch("IN1", True), switch("T7"), switch("IN2")],
+            [inputs],
+            [latch_n],
+            [latch_p],
+            [switch("IP1", True), switch("CT1", True), switch("CT3", True), switch("CT4"), switch("CT2"),
+             switch("IP2")],
+        ]
+
     inputs = pair(prims.diff_pair, "T5", "T6",
                   {"DA": "a_p", "DB": "a_n", "GA": "INP", "GB": "INN", "SA": "b_p", "SB": "b_n", "B": "VSS"},
                   sources="split")
@@ -100,7 +118,7 @@ def _primitives(layout, table, cache):
     ]
 
 
-def _place_row(row, y):
+def _place_row(row, y, gap=SIDE_GAP):
     """Place a row symmetric about x = 0; a mirrored cell takes the place of its right twin's image."""
     boxes = [placed.primitive.cell.dbbox() for placed in row]
     if len(row) == 1:
@@ -113,12 +131,12 @@ def _place_row(row, y):
     if len(row) % 2:
         centre, centre_box = right.pop(0)
         centre.x = geo.snap(-centre_box.center().x)
-        edge = centre_box.width() / 2 + SIDE_GAP
+        edge = centre_box.width() / 2 + gap
     else:
         edge = AXIS_GAP / 2
     for placed, box in right:
         placed.x = geo.snap(edge - box.left)
-        edge += box.width() + SIDE_GAP
+        edge += box.width() + gap
     for placed, (twin, box) in zip(reversed(row[:half]), right):
         if not placed.mirrored:
             raise ValueError(f"{placed.name} must be drawn mirrored, as the image of {twin.name}")
@@ -128,10 +146,11 @@ def _place_row(row, y):
         placed.y = geo.snap(y - bottom)
 
 
-def _place(rows):
+def _place(rows, variant="9t"):
     y = 0.0
-    for row in rows:
-        _place_row(row, y)
+    for index, row in enumerate(rows):
+        packed = variant == "11t" and index == len(rows) - 1
+        _place_row(row, y, WELL_SIDE_GAP if packed else SIDE_GAP)
         y = max(placed.box.top for placed in row) + ROW_GAP
 
     # output NMOS under its PMOS, so that one OUTP spine joins them
@@ -154,6 +173,25 @@ def _bridged_tracks(canvas, row):
     return [(net, box) for net, box in joined]
 
 
+def _widen(canvas, segments, nets, edge):
+    """Stretch the tracks of nets and their twins outwards to +-edge in Metal2, where the line is free.
+
+    The 11T latch's top row is wider than its pairs, so its outer devices are out of the pairs' reach.
+    """
+    widened = []
+    for net, box in segments:
+        if net in nets and (box.right <= 0 or box.left >= 0):
+            span = geo.dbox(-edge, box.bottom, box.left, box.top) if box.right <= 0 else \
+                geo.dbox(box.right, box.bottom, edge, box.top)
+            others = [other for name, other in segments if other is not box and other.overlaps(
+                span.enlarged(geo.TRACK_PITCH - geo.TRACK_WIDTH, 0))]
+            if span.width() > 0 and not others:
+                canvas.box("Metal2", span.left, span.bottom, span.right, span.top)
+                box = box + span
+        widened.append((net, box))
+    return widened
+
+
 def _bounds(boxes):
     total = kdb.DBox()
     for box in boxes:
@@ -169,11 +207,11 @@ def _vias_along(canvas, box):
         canvas.via1(start + index * VIA_STEP, box.center().y)
 
 
-def draw(layout, table, cache=None):
+def draw(layout, table, cache=None, variant="9t"):
     """Draw the latch as its INP half and that half's mirror image about x = 0."""
     cache = cache or devices.default_cache()
-    rows = _primitives(layout, table, cache)
-    _place(rows)
+    rows = _primitives(layout, table, cache, variant)
+    _place(rows, variant)
 
     top = layout.create_cell(CELL)
     canvas = geo.Canvas(layout, top)
@@ -205,7 +243,10 @@ def draw(layout, table, cache=None):
     _vias_along(canvas, ring_track)
     segments.append(("VSS", ring_track))
 
-    router = route_mirrored(segments, ROUTE_ORDER, TWINS, KEEPOUT, AXIS_NETS)
+    if variant == "11t":
+        reach = max(placed.box.right for placed in rows[-1]) - geo.TRACK_WIDTH
+        segments = _widen(canvas, segments, {"a_p", "a_n", "b_p", "b_n"}, reach)
+    router = route_mirrored(segments, ROUTE_ORDER, TWINS, KEEPOUT, AXIS_NETS, outer=OUTER_NETS)
     router.draw(canvas)
     _label_ports(canvas, router, segments, tie_track, lower)
     return top, top.dbbox()
@@ -235,7 +276,7 @@ def build(variant="9t", folder=None, cache=None):
 
     layout = kdb.Layout()
     layout.dbu = 0.001
-    top, outline = draw(layout, table, cache)
+    top, outline = draw(layout, table, cache, variant)
     gds = geo.write_gds(top, folder / f"{CELL}.gds")
 
     sch = folder / f"{CELL}.sch"

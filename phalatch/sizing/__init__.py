@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
-VARIANTS = ("9t",)
+VARIANTS = ("9t", "11t")
 GENERATOR = "python3 -m phalatch.sizing"
 
 
@@ -59,24 +59,13 @@ def write_sizes(sizes, variant, folder, notes=()):
     return path
 
 
-def from_sizes(sizes):
-    """The 9T sizing table: pairs of two fingers, T7 of four, chargers and inverters of one."""
+def from_sizes(sizes, variant="9t"):
+    """The sizing table: pairs of two fingers, T7 of four, chargers and inverters of one."""
+    check_variant(variant)
     s = sizes
-    return [
-        Device("CT1", "pmos", s.charger_w, 0.13, 1, "a_p", "CLK", "VDD", "VDD",
-               "charger, wide enough that A settles within the reset memory aim at the slowest reset corner"),
-        Device("CT2", "pmos", s.charger_w, 0.13, 1, "a_n", "CLK", "VDD", "VDD", "mirror of CT1"),
-        Device("T1", "pmos", s.platch_w, s.platch_l, 2, "a_p", "a_n", "VDD", "VDD",
-               "PMOS latch, small because its gate loads A and its current at mid-rail costs energy"),
-        Device("T2", "pmos", s.platch_w, s.platch_l, 2, "a_n", "a_p", "VDD", "VDD", "mirror of T1"),
-        Device("T5", "nmos", s.input_w, s.input_l, 2, "a_p", "INP", "b_p", "VSS",
-               "input pair, its area set by the offset aim and its gain by the amplification phase"),
-        Device("T6", "nmos", s.input_w, s.input_l, 2, "a_n", "INN", "b_n", "VSS", "mirror of T5"),
-        Device("T3", "nmos", s.nlatch_w, s.nlatch_l, 2, "b_p", "a_n", "tail", "VSS",
-               "NMOS latch under the input pair, its area set by its share of the offset"),
-        Device("T4", "nmos", s.nlatch_w, s.nlatch_l, 2, "b_n", "a_p", "tail", "VSS", "mirror of T3"),
-        Device("T7", "nmos", s.tail_w, s.tail_l, 4, "tail", "CLK", "VSS", "VSS",
-               "tail switch in triode, four fingers so that tail is symmetric about the axis"),
+    tail = Device("T7", "nmos", s.tail_w, s.tail_l, 4, "tail", "CLK", "VSS", "VSS",
+                  "tail switch in triode, four fingers so that tail is symmetric about the axis")
+    outputs = [
         Device("IP1", "pmos", s.inverter_p_w, 0.13, 1, "OUTP", "a_p", "VDD", "VDD",
                "output inverter for the 10 fF load"),
         Device("IN1", "nmos", s.inverter_n_w, 0.13, 1, "OUTP", "a_p", "VSS", "VSS",
@@ -84,11 +73,44 @@ def from_sizes(sizes):
         Device("IP2", "pmos", s.inverter_p_w, 0.13, 1, "OUTN", "a_n", "VDD", "VDD", "mirror of IP1"),
         Device("IN2", "nmos", s.inverter_n_w, 0.13, 1, "OUTN", "a_n", "VSS", "VSS", "mirror of IN1"),
     ]
+    chargers = [
+        Device("CT1", "pmos", s.charger_w, 0.13, 1, "a_p", "CLK", "VDD", "VDD",
+               "charger, wide enough that A settles within the reset memory aim at the slowest reset corner"),
+        Device("CT2", "pmos", s.charger_w, 0.13, 1, "a_n", "CLK", "VDD", "VDD", "mirror of CT1"),
+    ]
+    platch = [
+        Device("T1", "pmos", s.platch_w, s.platch_l, 2, "a_p", "a_n", "VDD", "VDD",
+               "PMOS latch, small because its gate loads A and its current at mid-rail costs energy"),
+        Device("T2", "pmos", s.platch_w, s.platch_l, 2, "a_n", "a_p", "VDD", "VDD", "mirror of T1"),
+    ]
+    if variant == "11t":
+        return chargers + [
+            Device("CT3", "pmos", s.charger_b_w, 0.13, 1, "b_p", "CLK", "VDD", "VDD",
+                   "charger of B, which the 11T latch precharges to VDD"),
+            Device("CT4", "pmos", s.charger_b_w, 0.13, 1, "b_n", "CLK", "VDD", "VDD", "mirror of CT3"),
+        ] + platch + [
+            Device("T3", "nmos", s.nlatch_w, s.nlatch_l, 2, "a_p", "a_n", "b_p", "VSS",
+                   "NMOS latch between A and B, its area set by its share of the offset"),
+            Device("T4", "nmos", s.nlatch_w, s.nlatch_l, 2, "a_n", "a_p", "b_n", "VSS", "mirror of T3"),
+            Device("T5", "nmos", s.input_w, s.input_l, 2, "b_p", "INP", "tail", "VSS",
+                   "input pair, its area set by the offset aim and its gain by the amplification phase"),
+            Device("T6", "nmos", s.input_w, s.input_l, 2, "b_n", "INN", "tail", "VSS", "mirror of T5"),
+            tail,
+        ] + outputs
+    return chargers + platch + [
+        Device("T5", "nmos", s.input_w, s.input_l, 2, "a_p", "INP", "b_p", "VSS",
+               "input pair, its area set by the offset aim and its gain by the amplification phase"),
+        Device("T6", "nmos", s.input_w, s.input_l, 2, "a_n", "INN", "b_n", "VSS", "mirror of T5"),
+        Device("T3", "nmos", s.nlatch_w, s.nlatch_l, 2, "b_p", "a_n", "tail", "VSS",
+               "NMOS latch under the input pair, its area set by its share of the offset"),
+        Device("T4", "nmos", s.nlatch_w, s.nlatch_l, 2, "b_n", "a_p", "tail", "VSS", "mirror of T3"),
+        tail,
+    ] + outputs
 
 
 def table(variant="9t"):
     """The sizing table of a variant, from the committed sizes."""
-    return from_sizes(read_sizes(variant))
+    return from_sizes(read_sizes(variant), variant)
 
 
 def by_name(table):

@@ -14,11 +14,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     sizing.check_variant(arguments.variant)
 
-    chosen, met = phases.search()
+    chosen, met = phases.search(variant=arguments.variant)
     notes = [f"{len(met)} candidates met the delay, offset and memory aims" if met else
              "no candidate met every aim; this is the one of least delay"]
     path = sizing.write_sizes(chosen, arguments.variant, arguments.out, notes)
-    print(report.budget_table(phases.evaluate(chosen, list(phases.sweeps.CORNERS))))
+    print(report.budget_table(phases.evaluate(chosen, list(phases.sweeps.CORNERS), variant=arguments.variant)))
     print(f"wrote {path}")
     return 0
 

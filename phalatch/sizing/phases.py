@@ -38,6 +38,7 @@ class Sizes:
     platch_w: float = 1.0
     platch_l: float = 0.2
     charger_w: float = 1.0
+    charger_b_w: float = 1.0
     tail_w: float = 6.0
     tail_l: float = 0.13
     inverter_p_w: float = 1.0
@@ -140,20 +141,29 @@ def bisect(function, low, high, steps=40):
 def branch(sizes_key, corner, v_a, v_gate, vin=0.0):
     """Current of one branch with its A node at v_a, T3's gate at v_gate and T5's gate at VCM + vin.
 
-    Both branches carry about the same current, so T7 is solved for twice this one's.
+    In the 9T latch T5 sits over T3, in the 11T latch T3 over T5; T7 is below both. Both branches
+    carry about the same current, so T7 is solved for twice this one's.
     """
-    input_w, input_l, nlatch_w, nlatch_l, tail_w, tail_l = sizes_key
+    input_w, input_l, nlatch_w, nlatch_l, tail_w, tail_l, variant = sizes_key
     vdd = sweeps.CORNERS[corner].vdd
     t5, t3, t7 = data("nmos", input_l, corner), data("nmos", nlatch_l, corner), data("nmos", tail_l, corner)
     v_in = VCM + vin
     v_tail, current = 0.0, 0.0
     for _ in range(3):
-        def excess(v_b):
-            lower = nlatch_w * t3.id(clamp(v_gate - v_tail, 0, vdd), v_b - v_tail)
-            upper = input_w * t5.id(clamp(v_in - v_b, 0, vdd), max(v_a - v_b, 0.0))
-            return lower - upper
-        v_b = bisect(excess, v_tail, max(min(v_in, v_a), v_tail), steps=20)
-        current = nlatch_w * t3.id(clamp(v_gate - v_tail, 0, vdd), v_b - v_tail)
+        if variant == "11t":
+            def excess(v_b):
+                lower = input_w * t5.id(clamp(v_in - v_tail, 0, vdd), v_b - v_tail)
+                upper = nlatch_w * t3.id(clamp(v_gate - v_b, 0, vdd), max(v_a - v_b, 0.0))
+                return lower - upper
+            v_b = bisect(excess, v_tail, max(v_a, v_tail), steps=20)
+            current = input_w * t5.id(clamp(v_in - v_tail, 0, vdd), v_b - v_tail)
+        else:
+            def excess(v_b):
+                lower = nlatch_w * t3.id(clamp(v_gate - v_tail, 0, vdd), v_b - v_tail)
+                upper = input_w * t5.id(clamp(v_in - v_b, 0, vdd), max(v_a - v_b, 0.0))
+                return lower - upper
+            v_b = bisect(excess, v_tail, max(min(v_in, v_a), v_tail), steps=20)
+            current = nlatch_w * t3.id(clamp(v_gate - v_tail, 0, vdd), v_b - v_tail)
         v_tail = bisect(lambda v: tail_w * t7.id(vdd, v) - 2 * current, 0.0, v_b, steps=20)
     return current
 
@@ -218,24 +228,31 @@ def interpolate(rows, v, column):
     return low[column] + (high[column] - low[column]) * weight
 
 
-def stack_key(sizes, tail_l=None):
+def stack_key(sizes, tail_l=None, variant="9t"):
     return (sizes.input_w, sizes.input_l, sizes.nlatch_w, sizes.nlatch_l, sizes.tail_w,
-            sizes.tail_l if tail_l is None else tail_l)
+            sizes.tail_l if tail_l is None else tail_l, variant)
 
 
-def capacitances(sizes, corner, wiring=WIRING_F):
+def capacitances(sizes, corner, wiring=WIRING_F, variant="9t"):
     t5 = data("nmos", sizes.input_l, corner)
     t3 = data("nmos", sizes.nlatch_l, corner)
     t1 = data("pmos", sizes.platch_l, corner)
     ct = data("pmos", 0.13, corner)
     ip, inn = data("pmos", 0.13, corner), data("nmos", 0.13, corner)
     t7 = data("nmos", sizes.tail_l, corner)
-    c_a = (t5.cdd_on * sizes.input_w * drain_share(2) + t1.cdd_off * sizes.platch_w * drain_share(2)
-           + ct.cdd_off * sizes.charger_w + t1.cgg_mid * sizes.platch_w + t3.cgg_on * sizes.nlatch_w
-           + ip.cgg_mid * sizes.inverter_p_w + inn.cgg_mid * sizes.inverter_n_w + wiring["a"])
-    c_b = t5.cdd_on * sizes.input_w * (1 - drain_share(2)) + t3.cdd_on * sizes.nlatch_w * drain_share(2) \
-        + wiring["b"]
-    c_tail = t7.cdd_on * sizes.tail_w * drain_share(4) + 2 * t3.cdd_on * sizes.nlatch_w * (1 - drain_share(2))
+    loads = (t1.cdd_off * sizes.platch_w * drain_share(2) + ct.cdd_off * sizes.charger_w
+             + t1.cgg_mid * sizes.platch_w + ip.cgg_mid * sizes.inverter_p_w + inn.cgg_mid * sizes.inverter_n_w
+             + wiring["a"])
+    if variant == "11t":
+        c_a = loads + t3.cdd_on * sizes.nlatch_w * drain_share(2) + t3.cgg_mid * sizes.nlatch_w
+        c_b = (t3.cdd_on * sizes.nlatch_w * (1 - drain_share(2)) + t5.cdd_on * sizes.input_w * drain_share(2)
+               + ct.cdd_off * sizes.charger_b_w + wiring["b"])
+        c_tail = t7.cdd_on * sizes.tail_w * drain_share(4) + 2 * t5.cdd_on * sizes.input_w * (1 - drain_share(2))
+    else:
+        c_a = loads + t5.cdd_on * sizes.input_w * drain_share(2) + t3.cgg_on * sizes.nlatch_w
+        c_b = t5.cdd_on * sizes.input_w * (1 - drain_share(2)) + t3.cdd_on * sizes.nlatch_w * drain_share(2) \
+            + wiring["b"]
+        c_tail = t7.cdd_on * sizes.tail_w * drain_share(4) + 2 * t3.cdd_on * sizes.nlatch_w * (1 - drain_share(2))
     c_out = C_LOAD + ip.cdd_off * sizes.inverter_p_w + inn.cdd_off * sizes.inverter_n_w + wiring["out"]
     return c_a, c_b, c_tail, c_out
 
@@ -258,10 +275,10 @@ def inverter_threshold(sizes, corner):
     return bisect(lambda v: interpolate(inverter, v, 2) - interpolate(inverter, v, 1), 0.0, vdd, steps=30)
 
 
-def stall_voltage(sizes, corner, tail_l=None):
+def stall_voltage(sizes, corner, tail_l=None, variant="9t"):
     """Common-mode A voltage where T1 and T2 carry the stack's current."""
     vdd = sweeps.CORNERS[corner].vdd
-    stack = stack_curve(stack_key(sizes, tail_l), corner)
+    stack = stack_curve(stack_key(sizes, tail_l, variant), corner)
     pmos = pmos_curve(sizes.platch_w, sizes.platch_l, corner)
     return bisect(lambda v: interpolate(stack, v, 1) - interpolate(pmos, v, 1), STEP_V, vdd, steps=30)
 
@@ -275,21 +292,21 @@ def pull_up_curve(w, l, corner):
                  [index * STEP_V for index in range(int(round(vdd / STEP_V)))] + [vdd])
 
 
-def trajectory(sizes, corner, c_a, c_out, tail_l=None, step=2e-12, limit=2e-9):
+def trajectory(sizes, corner, c_a, c_out, tail_l=None, step=2e-12, limit=2e-9, variant="9t"):
     """Common mode and differential of the A nodes from the CLK edge, on the linearised latch.
 
     The output inverter on the falling node is integrated alongside, since it starts to swing while the
     A nodes stall below its threshold.
     """
     vdd = sweeps.CORNERS[corner].vdd
-    stack = stack_curve(stack_key(sizes, tail_l), corner)
+    stack = stack_curve(stack_key(sizes, tail_l, variant), corner)
     pmos = pmos_curve(sizes.platch_w, sizes.platch_l, corner)
     inverter = inverter_curve(sizes.inverter_p_w, sizes.inverter_n_w, corner)
 
     def net(v):
         return interpolate(stack, v, 1) - interpolate(pmos, v, 1)
 
-    stall = stall_voltage(sizes, corner, tail_l)
+    stall = stall_voltage(sizes, corner, tail_l, variant)
 
     def rate(v):
         gain_loop = (interpolate(pmos, v, 2) - interpolate(pmos, v, 3)
@@ -331,7 +348,7 @@ def trajectory(sizes, corner, c_a, c_out, tail_l=None, step=2e-12, limit=2e-9):
     return Trajectory(t_amp, gain, stall, 1 / max(rate(stall), 1e-3 / c_a * 1e-9), t_decide, charge, peak)
 
 
-def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True):
+def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True, variant="9t"):
     """Every phase's estimate at one corner."""
     vdd = sweeps.CORNERS[corner].vdd
     t5 = data("nmos", sizes.input_l, corner)
@@ -339,13 +356,20 @@ def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True):
     t1 = data("pmos", sizes.platch_l, corner)
     ct = data("pmos", 0.13, corner)
     ip = data("pmos", 0.13, corner)
-    c_a, c_b, c_tail, c_out = capacitances(sizes, corner, wiring)
+    c_a, c_b, c_tail, c_out = capacitances(sizes, corner, wiring, variant)
 
     # amplification and regeneration on one trajectory; the inverter then swings its output
-    path = trajectory(sizes, corner, c_a, c_out)
-    delay = path.t_decide
+    path = trajectory(sizes, corner, c_a, c_out, variant=variant)
+
+    # the 11T latch first pulls B and B' down from VDD, until T3 and T4 conduct
+    t_pre = 0.0
+    if variant == "11t":
+        pull_down = sizes.input_w * t5.id(VCM, vdd)
+        t_pre = c_b * t3.vth / pull_down
+    delay = t_pre + path.t_decide
     t_inv = max(delay - path.t_amp - path.tau * math.log(max(vdd / 4 / (path.gain * VIN), 1.0)), 0.0)
-    delay_tail_doubled = (trajectory(sizes, corner, c_a, c_out, tail_l=2 * sizes.tail_l).t_decide
+    delay_tail_doubled = (t_pre + trajectory(sizes, corner, c_a, c_out, tail_l=2 * sizes.tail_l,
+                                             variant=variant).t_decide
                           if tail_doubled else float("nan"))
 
     # charge from VDD per decision
@@ -353,7 +377,7 @@ def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True):
     parts = {
         "A, loser": c_a * vdd,
         "A, winner's dip": c_a * (vdd - path.stall),
-        "B and B'": 2 * c_b * v_b0,
+        "B and B'": 2 * c_b * (vdd if variant == "11t" else v_b0),
         "tail": c_tail * v_b0,
         "output": c_out * vdd,
         "T1 and T2 until decided": path.charge_pmos,
@@ -361,7 +385,7 @@ def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True):
     energy = vdd * sum(parts.values())
 
     # offset, each pair referred to the input at the start of amplification
-    key = stack_key(sizes)
+    key = stack_key(sizes, variant=variant)
     top = stack_curve(key, corner)[-1]
     current, g_in, g_x = top[1], top[2], top[3]
     overdrive = current / g_in
@@ -376,7 +400,7 @@ def budget(sizes, corner, wiring=WIRING_F, tail_doubled=True):
     # reset: the charger in triode brings A, and through T5 also B, back to VDD
     reset_tau = (c_a + c_b) / (sizes.charger_w * ct.gds(vdd, 0.025))
     residual = vdd * math.exp(-T_RESET / reset_tau)
-    return Budget(corner, vdd, c_a, c_b, c_out, current, g_in, path.t_amp, path.gain, path.tau, t_inv, delay,
+    return Budget(corner, vdd, c_a, c_b, c_out, current, g_in, t_pre + path.t_amp, path.gain, path.tau, t_inv, delay,
                   delay_tail_doubled, energy, parts, offset, reset_tau, residual, residual / max(path.gain, 1e-3),
                   path.loser_peak / vdd, (path.stall - inverter_threshold(sizes, corner)) / vdd)
 
@@ -415,8 +439,8 @@ CANDIDATES = {
 }
 
 
-def evaluate(sizes, corners, wiring=WIRING_F, tail_doubled=True):
-    return {corner: budget(sizes, corner, wiring, tail_doubled) for corner in corners}
+def evaluate(sizes, corners, wiring=WIRING_F, tail_doubled=True, variant="9t"):
+    return {corner: budget(sizes, corner, wiring, tail_doubled, variant) for corner in corners}
 
 
 def verdict(budgets):
@@ -433,9 +457,9 @@ def verdict(budgets):
     }
 
 
-def input_offset(sizes, corner="tt"):
+def input_offset(sizes, corner="tt", variant="9t"):
     """Offset sigma of the input pair and the NMOS pair alone, which needs no trajectory."""
-    top = stack_curve(stack_key(sizes), corner)[-1]
+    top = stack_curve(stack_key(sizes, variant=variant), corner)[-1]
     current, g_in, g_x = top[1], top[2], top[3]
     first = math.sqrt(2 / (sizes.input_w * sizes.input_l)) * math.hypot(AVT["nmos"], ABETA["nmos"] * current / g_in)
     second = math.sqrt(2 / (sizes.nlatch_w * sizes.nlatch_l)) * math.hypot(AVT["nmos"] * g_x / g_in,
@@ -443,9 +467,9 @@ def input_offset(sizes, corner="tt"):
     return math.hypot(first, second)
 
 
-def least_margin(sizes, corners):
+def least_margin(sizes, corners, variant="9t"):
     """Stall margin over the inverter threshold at its worst corner, which needs no trajectory."""
-    return min((stall_voltage(sizes, corner) - inverter_threshold(sizes, corner)) / sweeps.CORNERS[corner].vdd
+    return min((stall_voltage(sizes, corner, variant=variant) - inverter_threshold(sizes, corner)) / sweeps.CORNERS[corner].vdd
                for corner in corners)
 
 
@@ -462,7 +486,7 @@ def combinations(candidates, base):
     yield from grow(0, {})
 
 
-def search(corners=None, candidates=CANDIDATES, base=Sizes(), wiring=WIRING_F):
+def search(corners=None, candidates=CANDIDATES, base=Sizes(), wiring=WIRING_F, variant="9t"):
     """The candidate of least worst-corner energy that meets the delay, offset, memory and stall aims.
 
     The corners searched are the slowest of each phase for the base sizes, found from the sweeps; the
@@ -470,15 +494,16 @@ def search(corners=None, candidates=CANDIDATES, base=Sizes(), wiring=WIRING_F):
     candidate that met the aims, best first, or the candidate of least delay and no records.
     """
     corners = list(corners or sweeps.CORNERS)
-    critical = sorted({item.corner for item in verdict(evaluate(base, corners, wiring, False)).values()} | {"tt"})
+    critical = sorted({item.corner for item in verdict(evaluate(base, corners, wiring, False, variant)).values()}
+                      | {"tt"})
     met, fastest = [], None
     for sizes in combinations(candidates, base):
-        if input_offset(sizes) > OFFSET_AIM:
+        if input_offset(sizes, variant=variant) > OFFSET_AIM:
             continue
-        margin = least_margin(sizes, corners)
+        margin = least_margin(sizes, corners, variant)
         if margin < STALL_AIM:
             continue
-        budgets = evaluate(sizes, critical, wiring, False)
+        budgets = evaluate(sizes, critical, wiring, False, variant)
         worst = verdict(budgets)
         sigma = budgets["tt"].offset_sigma
         record = (worst["energy"].energy, worst["delay"].delay, sigma, worst["memory"].memory, margin, sizes)
