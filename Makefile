@@ -13,17 +13,19 @@ MC_SAMPLES ?= 500
 MC_CORES ?= 4
 MC_OUT := build/mc/$(MC_BENCH)
 
-.PHONY: help setup all sizing layout prims test signoff mc clean
+.PHONY: help setup all sizing layout extract prims test signoff mc compare clean
 
 help:
 	@echo "make setup            install the package and its test tools"
 	@echo "make all              build every layout and netlist"
 	@echo "make sizing           run the phase search into build/sizing/ (copy to phalatch/sizing/ to adopt it)"
 	@echo "make layout           build the latch (VARIANT=9t) into build/strongarm_<variant>/"
+	@echo "make extract          extract the latch (VARIANT=9t) into build/extracted/strongarm_<variant>.spice"
 	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
 	@echo "make test             run the tests"
 	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
 	@echo "make mc               build, then $(MC_SAMPLES) mismatch samples of the offset at tt into $(MC_OUT)/, with its histogram"
+	@echo "make compare          the 9T's gains over the 11T from both sign-off reports, with plots and a table in doc/"
 	@echo "make clean            remove build/"
 
 setup:
@@ -36,6 +38,11 @@ sizing:
 
 layout:
 	$(PYTHON) -m phalatch.cli block strongarm --variant $(VARIANT)
+
+# Both variants' top cell is strongarm, so each extraction is kept under its variant's name
+extract: layout
+	signoff extract signoff/strongarm.toml strongarm -D variant=$(VARIANT) --out build/signoff/extract-$(VARIANT) --to build/extracted/$(VARIANT)
+	cp build/extracted/$(VARIANT)/strongarm.spice build/extracted/strongarm_$(VARIANT).spice
 
 prims:
 	$(PYTHON) -m phalatch.cli prim pair --device nmos --w 4 --l 0.3 --nf 2 --sources split
@@ -56,6 +63,14 @@ mc: layout
 	status=$$?; \
 	$(PYTHON) -m phalatch.characterise.montecarlo summary $(MC_OUT)/spec --figure $(MC_BENCH).offset_mv --samples $(MC_SAMPLES) --histogram $(MC_OUT)/offset_histogram.png || exit $$?; \
 	exit $$status
+
+# Reads the reports of signoff runs made with -D variant=9t and -D variant=11t; it runs neither
+COMPARE_RUNS := build/signoff/strongarm-9t build/signoff/strongarm-11t
+
+compare:
+	$(PYTHON) -m phalatch.characterise.compare $(COMPARE_RUNS) \
+		--vdiff-plot doc/comparison_vdiff.png --vcm-plot doc/comparison_vcm.png --table doc/comparison_gains.rst \
+		--no-energy-bench
 
 clean:
 	rm -rf build

@@ -47,7 +47,8 @@ Findings
        estimate does not match the bench (8.5e-9 against 0.0245 mV at ss_hot
        on the schematic), which is listed as
        ``phalatch:miss:sizing_reset_residual``. The offset bench's hysteresis
-       is not built yet (``phalatch:bench:offset``).
+       at 500 MHz was 0 mV in 39 of 40 samples and 0.25 mV, one fine step, in
+       the other, in a 9T run of the offset bench alone.
    * - R2
      - high
      - An input device at half width needs about 46 to 69 mV of input to
@@ -58,11 +59,12 @@ Findings
        a fine ramp of ±4 mV around it in 0.25 mV steps, up and down, gives the
        offset and the hysteresis in 128 decisions. A ramp with no crossing is an
        error in the post-processor.
-     - Not built yet. The half_width_input fault must fail
-       ``spec:offset_mean`` with a mean near 50 mV, and a post-processor test
-       must refuse a ramp that never crosses. The rows
-       ``phalatch:bench:offset``, ``strongarm:spec:offset_mean`` and
-       ``phalatch:fault:half_width_input`` track them.
+     - The offset bench (``benches/offset.sp``) ramps coarse and then fine,
+       up and down, in 128 decisions, and ``phalatch.characterise.offset``
+       refuses a ramp that never crosses
+       (``tests/test_offset.py``). The half_width_input fault fails
+       ``spec:offset_mean`` with a mean of +83.5 mV in the strongarm-9t run and
+       +95.4 mV in the strongarm-11t run of 2026-12-25.
    * - R3
      - high
      - T7 is a triode switch in series with the stack, so doubling its L adds
@@ -107,8 +109,9 @@ Findings
        and ``test_adb_crossed_gates_reach_the_pin_under_the_other_device`` in
        ``tests/test_mirrored.py`` do the same for the ADB form. The six ADB
        cells of ``signoff/prims.toml`` pass drc and lvs on their own
-       (``test_adb_cells_pass_drc_and_lvs``). The 11T is not built yet
-       (``phalatch:block:strongarm_11t``).
+       (``test_adb_cells_pass_drc_and_lvs``). The 11T latch draws T3 and T4
+       as a ``cross_coupled`` ADB pair with split sources on B and B', and
+       the LVS check of the strongarm-11t run passes.
    * - R5
      - high
      - The machine sets ``PDK=sky130A``. The kit's ``.spiceinit`` loads
@@ -145,10 +148,12 @@ Findings
        (``test_energy_estimate_at_ff_hot``). No size met every aim, and the
        strongarm-9t run of 2026-12-25 gave 222 fJ at ff_hot, so the energy
        row stays in ``strongarm:spec:energy`` as attempt 1 of 3 (section
-       Sizing attempts of ``doc/strongarm.rst``). The Monte Carlo with one
-       pair at a time, kickback and the 11T are not built yet
-       (``strongarm:spec:offset_sigma``, ``phalatch:bench:kickback``,
-       ``phalatch:block:strongarm_11t``).
+       Sizing attempts of ``doc/strongarm.rst``); the 11T run gave 210 fJ.
+       The Monte Carlo with mismatch on one pair at a time puts the input
+       pair at 3.61 mV against 3.30 mV estimated, T3 and T4 at 1.90 against
+       1.96 mV and T1 and T2 at 1.72 against 0.99 mV (section Offset of
+       ``doc/strongarm.rst``; the last is listed as a miss). The kickback
+       bench gave 207 mV at tt on the 9T against the 20 mV stretch row.
    * - R7
      - medium
      - A patch that halves an input device of the 9T sizing also runs in the
@@ -157,13 +162,13 @@ Findings
        one file and the characterisation reads whichever variant came last.
      - Patch paths carry ``$variant``, and each variant's extraction is kept
        as ``build/extracted/strongarm_$variant.spice``.
-     - Only the 9T exists. The one fault entered, shorted_output, patches the
-       block code that both variants share (``phalatch/blocks/strongarm.py``),
-       so it plants in either variant's run and its path needs no variant.
-       The variant patches and the separate extraction files are not built
-       yet (``phalatch:fault:half_width_input``,
-       ``phalatch:block:strongarm_11t``), and neither is the characterisation
-       test that counts the transistors of each netlist it reads
+     - Patch paths carry the variant (``half_width_input_9t.patch`` and
+       ``half_width_input_11t.patch``), and each variant's run caught its own
+       (+83.5 and +95.4 mV). tail_l_doubled patches the T7 row that both
+       tables share, so one patch serves both. ``make extract VARIANT=...``
+       keeps each variant's extraction as
+       ``build/extracted/strongarm_$variant.spice``. The characterisation test
+       that counts the transistors of each netlist it reads is not built yet
        (``phalatch:cace:datasheet``).
    * - R8
      - medium
@@ -177,7 +182,9 @@ Findings
        section Benches of ``doc/strongarm.rst`` (decide 15.5 s, trip 11.8 s,
        delay 9.8 s). ``.ci/run`` prints the wall time of each sign-off run and
        of the whole job (179 s on 8 cores for the commit that added the
-       benches). The offset bench, the costliest, is not built yet.
+       benches). The offset bench costs about 12 s a sample, so its 40
+       samples and the half-width fault's 40 are the largest part of each
+       variant's run.
    * - R9
      - medium
      - The kit has no version number (its files are dated 1970 and its
@@ -205,12 +212,13 @@ Findings
        case, so a fault moves a figure, and a catch counts only where the
        report shows the figure past its limit. Where the signoff command
        itself accepts a void run, the item is entered as a ``tool:`` row.
-     - Every faults item of every run must quote a measured figure. The only
-       fault entered, shorted_output, fails ``lvs`` with a report that names
-       the shorted ports (OUTP and OUTN), so no void run is counted today. The
-       other faults are not built yet (``phalatch:fault:half_width_input``,
-       ``phalatch:fault:tail_l_doubled``, ``phalatch:fault:no_guard_ring`` and
-       ``phalatch:fault:no_dummies``).
+     - Every catch of the faults check quotes a measured figure past its
+       limit: shorted_output (LVS names OUTP and OUTN), half_width_input
+       (offset_mean of 40 samples), tail_l_doubled_datasheet (1269.4 ps
+       against 1265 ps in the 9T run). The delay bench has a 4 ns evaluation
+       phase so that a slow latch gives a figure rather than none. The
+       no_guard_ring and no_dummies faults are not built yet
+       (``phalatch:fault:no_guard_ring``, ``phalatch:fault:no_dummies``).
 
 Floorplan change
 ----------------
@@ -260,8 +268,9 @@ change by reading made findings R11 to R14. The case itself is I9.
        in ``tests/test_mirrored.py``, the ``adb_pair_unequal`` cell of
        ``signoff/prims.toml``, which passes drc and lvs, and
        ``test_half_width_input_is_drawn_as_the_table_reads`` in
-       ``tests/test_block.py``. The half_width_input fault itself is not
-       entered yet (``phalatch:fault:half_width_input``).
+       ``tests/test_block.py``. The half_width_input fault, entered for both
+       variants, is caught by the offset_mean row (+83.5 mV in the 9T run,
+       +95.4 mV in the 11T run of 2026-12-25).
    * - R12
      - A crossing of a_p on Metal2 over VDD at one pair and of a_n on Metal2
        beside b_p at the other sees different neighbours. About 2 um of

@@ -320,6 +320,76 @@ tail_l_doubled cannot be caught there and is listed. The datasheet's delay row
 (``delay_datasheet``, our own) is set at the worst corner's 1259.4 ps plus 0.5%,
 1265 ps, and tail_l_doubled_datasheet fails it.
 
+Offset
+------
+
+The offset bench (``benches/offset.sp``, judged by
+``phalatch.characterise.offset``) runs at 500 MHz. A coarse ramp of 64
+decisions from -126 mV to +126 mV in 4 mV steps finds the switching point, then
+a fine ramp of 32 decisions up and one down, +-3.875 mV about it in 0.25 mV
+steps, give two switching points. ``offset_mv`` is their mean and
+``hysteresis_mv`` their difference. The grids avoid 0 mV, where a symmetric
+latch would not resolve, so the figures fall on a 0.25 mV grid. A ramp with no
+crossing, two crossings or an unresolved decision is an error, and a ramp whose
+crossing decision is unresolved is run once more half a step over.
+
+Without mismatch the bench gives 0.0000 mV on the extracted 9T latch at tt,
+where the trip bench gives 0.0195 mV, and a 3 mV source in series with INP
+moves it by -3.000 mV on the schematic (``tests/test_offset.py``).
+
+.. list-table:: Offset at tt over 40 samples after extraction
+   :header-rows: 1
+
+   * - Run
+     - Sigma, mV
+     - Mean, mV
+     - Half-width fault, mean
+   * - strongarm-9t, 2026-12-25
+     - 4.40
+     - +0.03
+     - +83.5 mV
+   * - strongarm-11t, 2026-12-25
+     - 4.03
+     - +0.13
+     - +95.4 mV
+
+Both rows are met, with little margin on sigma: 40 samples leave the sigma
+uncertain by about 11%. The half_width_input fault (T5 at half width in the
+sizing, drawn as it reads and clean in LVS) is caught by the offset_mean row
+with the figure past its limit in both runs.
+
+.. list-table:: Mismatch on one pair at a time, 9T, tt, 40 samples each (seeds 1 to 40)
+   :header-rows: 1
+
+   * - Pair
+     - Measured sigma, mV
+     - Sizing's estimate, mV
+     - Ratio
+   * - T5, T6
+     - 3.61
+     - 3.30
+     - 1.09
+   * - T3, T4
+     - 1.90
+     - 1.96
+     - 0.97
+   * - T1, T2
+     - 1.72
+     - 0.99
+     - 1.74
+   * - all three, root-sum-square
+     - 4.42
+     - 3.96
+     - 1.12
+
+These come from ``python3 -m phalatch.characterise.montecarlo pairs`` on the
+extracted 9T netlist of the first searched layout, with the trip bench and
+``mm_ok=0`` on every device outside the pair. The model's share of T1 and T2 is
+low by 1.74, since it divides their threshold mismatch by the whole
+amplification gain, and this is listed as a miss in ``signoff/pending``.
+
+MC500_PLACEHOLDER
+
 Benches
 -------
 

@@ -21,14 +21,27 @@ DELAY = BENCHES / "delay.sp"
 DECIDE = BENCHES / "decide.sp"
 ENERGY = BENCHES / "energy.sp"
 LEAKAGE = BENCHES / "leakage.sp"
+VDIFF = BENCHES / "vdiff.sp"
+VCM = BENCHES / "vcm.sp"
+FEEDTHROUGH = BENCHES / "feedthrough.sp"
+KICKBACK = BENCHES / "kickback.sp"
+
+# The points of the vdiff and vcm sweeps, as their decks' foreach lines give them
+VDIFF_MILLIVOLTS = (1, 2, 5, 10, 20, 50, 100)
+VCM_VOLTS = ("0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0")
 
 # The post-processors of signoff/strongarm.toml, which read the files that each deck writes
 DECISIONS = "python3 -m phalatch.characterise.decisions"
+COMPARE = "python3 -m phalatch.characterise.compare_benches"
 POSTS = {
     OFFSET: "python3 -m phalatch.characterise.offset offset_coarse.txt offset_up.txt offset_down.txt",
     DELAY: f"{DECISIONS} delay delay_plus.txt delay_minus.txt",
     DECIDE: f"{DECISIONS} decide decide.txt --decisions 34",
     ENERGY: f"{DECISIONS} energy energy.txt --decisions 16 --skip 2",
+    VDIFF: f"{COMPARE} vdiff --millivolts {' '.join(map(str, VDIFF_MILLIVOLTS))} --decisions 8 --skip 2",
+    VCM: f"{COMPARE} vcm --volts {' '.join(VCM_VOLTS)} --decisions 8 --skip 2",
+    FEEDTHROUGH: f"{COMPARE} feedthrough feedthrough.txt --decisions 4",
+    KICKBACK: f"{COMPARE} kickback kickback.txt --decisions 4",
 }
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -55,7 +54,8 @@ def run(deck_text: str, folder, kit: kits.Kit | None = None,
         raise SpiceError(f"kit {kit.name} has no ngspice settings: {kit.spiceinit} is missing")
 
     (folder / "deck.sp").write_text(deck_text)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    # ngspice 45 starts two OpenMP threads whatever OMP_NUM_THREADS says, so the copy pins one
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
 
     try:
         result = subprocess.run(

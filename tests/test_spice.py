@@ -36,7 +36,9 @@ def test_operating_point_under_foreign_pdk(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
     result = spice.run(OPERATING_POINT.format(model="sg13_lv_nmos"), tmp_path, kit)
     assert 200 < result.values["id_ua"] < 800
-    assert (tmp_path / ".spiceinit").read_bytes() == kit.spiceinit.read_bytes()
+    copied = (tmp_path / ".spiceinit").read_text()
+    assert copied.startswith(kit.spiceinit.read_text().rstrip("\n"))
+    assert copied.splitlines()[-1] == "set num_threads=1"
     assert os.environ["PDK"] == "sky130A"
 
 

@@ -1,0 +1,6 @@
+# The 9T datasheet's delay row, which strongarm.toml includes by variant
+[[spec]]
+name = "delay_datasheet"
+figure = "delay.delay_ps"
+max = 1310
+unit = "ps"
