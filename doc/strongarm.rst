@@ -70,6 +70,59 @@ twin. ``tail`` gets one spine on the axis, below the T3 and T4 crossing.
    from the GDS that ``make layout`` builds, the one the strongarm-9t sign-off
    run of 2026-12-25 with those sizes checked.
 
+The 11T latch
+~~~~~~~~~~~~~
+
+The 11T latch (the reference paper, section II) has the same ports, output
+inverters and mirrored halves. Its rows from the bottom up are IN1, T7 and IN2;
+the input pair T5 and T6 with a common source on tail and drains on B and B';
+T3 and T4 as a ``cross_coupled`` ADB pair with split sources on B and B'; T1
+and T2; and IP1, CT1 and CT3 with their mirror images. a_n crosses on Metal2 at
+T3 and T4 and a_p at T1 and T2. The top row holds six PMOS switches in one
+n-well, so it is packed closer than the 9T's, and the A and B tracks of the
+pairs are stretched in Metal2 to the cell's width so that the outer devices can
+be reached. The layout is 12.38 um by 21.98 um with its ring (272.1 um2).
+
+The phase model takes the 11T's stack (T3 over T5 over T7), adds the time the
+input pair takes to pull B down by one threshold before T3 and T4 conduct, and
+counts B and B' discharged fully every cycle. The search chose:
+
+.. list-table:: The 11T's searched sizes
+   :header-rows: 1
+
+   * - Device
+     - W, um
+     - L, um
+     - Fingers
+   * - T5, T6
+     - 6.0
+     - 0.5
+     - 2
+   * - T3, T4
+     - 3.0
+     - 0.2
+     - 2
+   * - T1, T2
+     - 2.0
+     - 0.13
+     - 2
+   * - CT1, CT2, CT3, CT4
+     - 1.0
+     - 0.13
+     - 1
+   * - T7
+     - 6.0
+     - 0.13
+     - 4
+   * - IP1, IP2
+     - 0.5
+     - 0.13
+     - 1
+   * - IN1, IN2
+     - 1.0
+     - 0.13
+     - 1
+
 Why the latch pairs are not common-centroid
 -------------------------------------------
 

@@ -102,17 +102,7 @@ def test_committed_11t_schematic_matches_the_table(latch_11t):
 
 
 def test_11t_is_its_own_mirror_image_outside_the_crossings(latch_11t):
-    layout = kdb.Layout()
-    layout.read(str(latch_11t.gds))
-    top = layout.top_cell()
-    span = mirrored.CROSS_X + mirrored.TRACK_END
-    crossings = kdb.Region(kdb.DBox(-span, -1000, span, 1000).to_itype(layout.dbu))
-    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell"]:
-        shapes = kdb.Region(top.begin_shapes_rec(layout.layer(*geometry.layer_numbers(name)))).merged()
-        odd = shapes ^ shapes.transformed(kdb.Trans(kdb.Trans.M90))
-        if name in ("Metal2", "Via2", "Metal3"):
-            odd -= crossings
-        assert odd.is_empty(), f"{name} is not mirror symmetric: {odd.bbox().to_dtype(layout.dbu)}"
+    assert_mirror_image(latch_11t.gds)
 
 
 def test_netlist_of_a_missing_schematic_fails(tmp_path):
@@ -190,9 +180,10 @@ def test_mirrored_routing_keeps_clear_of_the_axis():
     assert [spine.x for spine in router.spines] == [0.0]
 
 
-def test_latch_is_its_own_mirror_image_outside_the_crossings(latch):
+def assert_mirror_image(gds):
+    """Every drawn layer is its own mirror image about x = 0, but Metal2 to Metal3 over the crossings."""
     layout = kdb.Layout()
-    layout.read(str(latch.gds))
+    layout.read(str(gds))
     top = layout.top_cell()
     span = mirrored.CROSS_X + mirrored.TRACK_END
     crossings = kdb.Region(kdb.DBox(-span, -1000, span, 1000).to_itype(layout.dbu))
@@ -202,6 +193,10 @@ def test_latch_is_its_own_mirror_image_outside_the_crossings(latch):
         if name in ("Metal2", "Via2", "Metal3"):
             odd -= crossings
         assert odd.is_empty(), f"{name} is not mirror symmetric: {odd.bbox().to_dtype(layout.dbu)}"
+
+
+def test_latch_is_its_own_mirror_image_outside_the_crossings(latch):
+    assert_mirror_image(latch.gds)
 
 
 def test_half_width_input_is_drawn_as_the_table_reads(tmp_path):

@@ -8,11 +8,13 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLa
 
 ```
 make sizing      # the phase search, into build/sizing/
-make signoff     # build the 9T latch and run the sign-off on it
+make signoff     # build the 9T latch and run the sign-off on it (VARIANT=11t for the 11T)
 make test        # the tests
+make mc          # 500 mismatch samples of the offset at tt, with a histogram
+make compare     # the 9T's gains over the 11T from both sign-off runs, into doc/
 ```
 
-`make setup` installs the package and pytest from PyPI (`pip install -e .[test]`), and plain `make` lists the other targets.
+`make setup` installs the package with pytest, matplotlib (the Monte Carlo histogram and the comparison plots) and docutils (a check of the generated tables) from PyPI (`pip install -e .[test]`), and plain `make` lists the other targets.
 
 `signoff` is the project's sign-off tool, and the project cannot be signed off without it. It runs DRC, LVS and RC extraction and simulates the benches on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not met and every part not built yet.
 
@@ -27,6 +29,7 @@ phalatch prim xcouple --device pmos --w 1 --l 0.2 --nf 2
 phalatch prim switch --device nmos --w 6 --l 0.13 --nf 4
 phalatch prim ring --kind ptap --width 6 --height 4
 phalatch block strongarm --variant 9t
+phalatch block strongarm --variant 11t
 ```
 
 Each `prim` command writes `<name>.gds`, `<name>.spice` and `<name>.pins.json`. The block command prints its sizing table and writes the layout, the xschem schematic and its netlist into `build/strongarm_9t/`.
@@ -73,9 +76,14 @@ The decks in `benches/` are plain ngspice decks that `signoff` runs on the extra
 | `decide.sp` | `wrong`, `count` and `reset_residual_mv` over 34 decisions at 500 MHz |
 | `energy.sp` | `energy_fj` per decision at 500 MHz |
 | `leakage.sp` | `reset_na` with CLK low |
+| `offset.sp` | `offset_mv` and `hysteresis_mv` by coarse and fine input ramps at 500 MHz |
+| `vdiff.sp` | `delay_<n>mv_ps` and `energy_<n>mv_fj` from 1 to 100 mV |
+| `vcm.sp` | `edp_vcm<v>_fj_ps` at 1 mV from 0.4 to 1.0 V common mode (energy at 250 MHz) |
+| `feedthrough.sp` | `feedthrough_mv`, A and A' beyond the rails at the clock edges |
+| `kickback.sp` | `kickback_mv`, the inputs' disturbance through 2 kOhm |
 
 ## Status
 
-The 9T latch is drawn as its INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`). It is clean in DRC and LVS and extracts with RC parasitics in `signoff run signoff/strongarm.toml` (strongarm-9t), at 275.2 um2 with its guard ring, and its extracted systematic offset lies within 0.13 mV at all seven corners. In that run of 2026-12-25 the leakage row is met at every corner, and the decisions row at every corner but ss_cold. Delay (1259 ps at ss_cold, 972 ps at ss_hot against 700 ps) and energy (222 fJ at ff_hot against 120 fJ) are not met, and `signoff/pending` lists them with their figures. The offset benches, the 11T latch, the rest of the primitives' sign-off and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma (4.40 and 4.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1259 ps and the 11T 915 ps at ss_cold, against 700 ps), energy (222 and 210 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The rest of the primitives' sign-off, the layout checks of the guard ring and dummies, and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
 
 `make test` leaves out the test cases that `signoff/pending` lists as misses (rows `phalatch:miss:...`), and `python3 -m pytest --listed-misses` runs only those. CI runs both, and fails when a listed miss starts to pass.
