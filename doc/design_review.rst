@@ -63,8 +63,8 @@ Findings
        up and down, in 128 decisions, and ``phalatch.characterise.offset``
        refuses a ramp that never crosses
        (``tests/test_offset.py``). The half_width_input fault fails
-       ``spec:offset_mean`` with a mean of +83.5 mV in the strongarm-9t run and
-       +95.4 mV in the strongarm-11t run of 2026-12-25.
+       ``spec:offset_mean`` with a mean of +83.4 mV in the strongarm-9t run and
+       +94.8 mV in the strongarm-11t run of 2026-12-25.
    * - R3
      - high
      - T7 is a triode switch in series with the stack, so doubling its L adds
@@ -80,11 +80,13 @@ Findings
        stated margin.
      - The faults tail_l_doubled and tail_l_doubled_datasheet of
        ``signoff/strongarm.toml``. The delay row fails without the fault
-       (1259.4 ps at ss_cold), so tail_l_doubled is listed as
-       ``strongarm:faults:tail_l_doubled`` with 1269.4 ps faulted. The
-       datasheet row ``delay_datasheet`` at 1265 ps (1259.4 ps plus 0.5%)
-       catches it, with 1269.4 ps past the limit, in the CI run of the
-       commit that added it. The sizing prints the doubled-tail delay at
+       (1252.6 ps at ss_cold in the 9T, 966.4 ps in the 11T), so
+       tail_l_doubled is listed for each variant with its faulted delay
+       (1262.6 and 976.5 ps). Each variant's datasheet row
+       ``delay_datasheet`` stands at its worst corner's delay plus 0.4 or
+       0.5% (1258 and 971 ps), and tail_l_doubled_datasheet must fail it
+       with the faulted figure; in the first CI run with the 9T row at
+       1265 ps it failed with 1269.4 ps. The sizing prints the doubled-tail delay at
        every corner (``test_doubled_tail_is_slower``).
    * - R4
      - high
@@ -146,9 +148,9 @@ Findings
        wiring from the extraction. Its energy estimate at ff_hot agrees with
        the energy bench on the schematic within 40%
        (``test_energy_estimate_at_ff_hot``). No size met every aim, and the
-       strongarm-9t run of 2026-12-25 gave 222 fJ at ff_hot, so the energy
-       row stays in ``strongarm:spec:energy`` as attempt 1 of 3 (section
-       Sizing attempts of ``doc/strongarm.rst``); the 11T run gave 210 fJ.
+       strongarm-9t run of 2026-12-25 gave 220 fJ at ff_hot and the 11T run
+       216 fJ, so the energy row stays listed for each variant (section
+       Sizing attempts of ``doc/strongarm.rst``).
        The Monte Carlo with mismatch on one pair at a time puts the input
        pair at 3.61 mV against 3.30 mV estimated, T3 and T4 at 1.90 against
        1.96 mV and T1 and T2 at 1.72 against 0.99 mV (section Offset of
@@ -164,7 +166,7 @@ Findings
        as ``build/extracted/strongarm_$variant.spice``.
      - Patch paths carry the variant (``half_width_input_9t.patch`` and
        ``half_width_input_11t.patch``), and each variant's run caught its own
-       (+83.5 and +95.4 mV). tail_l_doubled patches the T7 row that both
+       (+83.4 and +94.8 mV). tail_l_doubled patches the T7 row that both
        tables share, so one patch serves both. ``make extract VARIANT=...``
        keeps each variant's extraction as
        ``build/extracted/strongarm_$variant.spice``. The characterisation test
@@ -215,7 +217,7 @@ Findings
      - Every catch of the faults check quotes a measured figure past its
        limit: shorted_output (LVS names OUTP and OUTN), half_width_input
        (offset_mean of 40 samples), tail_l_doubled_datasheet (1269.4 ps
-       against 1265 ps in the 9T run). The delay bench has a 4 ns evaluation
+       against 1265 ps in the first 9T run). The delay bench has a 4 ns evaluation
        phase so that a slow latch gives a figure rather than none. The
        no_guard_ring and no_dummies faults are not built yet
        (``phalatch:fault:no_guard_ring``, ``phalatch:fault:no_dummies``).
@@ -269,8 +271,8 @@ change by reading made findings R11 to R14. The case itself is I9.
        ``signoff/prims.toml``, which passes drc and lvs, and
        ``test_half_width_input_is_drawn_as_the_table_reads`` in
        ``tests/test_block.py``. The half_width_input fault, entered for both
-       variants, is caught by the offset_mean row (+83.5 mV in the 9T run,
-       +95.4 mV in the 11T run of 2026-12-25).
+       variants, is caught by the offset_mean row (+83.4 mV in the 9T run,
+       +94.8 mV in the 11T run of 2026-12-25).
    * - R12
      - A crossing of a_p on Metal2 over VDD at one pair and of a_n on Metal2
        beside b_p at the other sees different neighbours. About 2 um of

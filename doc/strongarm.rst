@@ -145,7 +145,7 @@ The trip point is the ``trip`` bench: bisection of the input difference on the
 decision at the end of the second evaluation phase, 500 MHz clock, VCM 0.6 V,
 10 fF on each output, no mismatch. The first two rows come from the sign-off
 runs of 2026-12-25 with the first sizing table, the last from the run with the
-phase search's sizes.
+phase search's sizes, and the last row from the strongarm-11t run.
 
 .. list-table:: Systematic offset of the extracted latch, mV
    :header-rows: 1
@@ -182,11 +182,20 @@ phase search's sizes.
      - +0.027
      - +0.020
      - +0.027
+   * - 11T, searched sizes
+     - +0.090
+     - +0.113
+     - +0.082
+     - +0.074
+     - +0.074
+     - +0.082
+     - +0.098
 
 The ``capmatch`` bench compares the wiring capacitance of every mirrored net and
-each of its couplings. In the run with the searched sizes the totals of INP,
+each of its couplings. In the 9T run with the searched sizes the totals of INP,
 b_p and OUTP equal their twins' to the last aF, and a_p differs from a_n by
-0.011 fF (12.104 against 12.115 fF). The largest difference is 0.046 fF, a_p to
+0.011 fF (11.989 against 12.000 fF). In the 11T run a_p and a_n differ by
+0.002 fF and the largest difference is 0.045 fF, A to VDD. The largest difference is 0.046 fF, a_p to
 VSS against a_n to VSS, with the opposite difference on VDD. It comes from the
 twist itself. ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and
 ``a_n`` over the VSS plate of the NMOS pair, and both plates are at AC ground.
@@ -310,22 +319,22 @@ than the 500 MHz half-period still gives its delay.
      - fs
      - Limit
    * - delay at +1 / -1 mV, ps
-     - 604 / 609
-     - 965 / 972
-     - 1259 / 1256
-     - 535 / 560
-     - 419 / 428
-     - 619 / 624
-     - 596 / 602
+     - 600 / 606
+     - 959 / 966
+     - 1253 / 1249
+     - 532 / 556
+     - 416 / 425
+     - 615 / 620
+     - 592 / 598
      - 700
    * - energy, fJ
-     - 133
+     - 131
      - 100
      - none
-     - 222
-     - 171
-     - 131
-     - 134
+     - 220
+     - 169
+     - 129
+     - 133
      - 120
    * - wrong of 34 decisions
      - 0
@@ -346,32 +355,41 @@ than the 500 MHz half-period still gives its delay.
      - 0.44
      - 50
 
-At ss_cold the latch needs 1.26 ns to resolve 1 mV, longer than the 1 ns
+At ss_cold the latch needs 1.25 ns to resolve 1 mV, longer than the 1 ns
 evaluation phase, so 33 of its 34 decisions are wrong and the energy bench,
 which needs right decisions, gives no figure. Delay misses at ss_hot and ss_cold
-and energy at five corners. These rows stay in ``signoff/pending``.
+and energy at five corners. These rows stay in ``signoff/pending``. The 11T's
+figures are in ``doc/comparison.rst``.
 
 Sizing attempts
 ~~~~~~~~~~~~~~~
 
-Attempt 1 is the search above with the present layout: delay 1259 ps at
-ss_cold and 972 ps at ss_hot, energy 222 fJ at ff_hot. The model puts the cause
-in the A nodes. Wiring is 12 fF of their 34 fF, and the stall rule needs T1 and
-T2 of 2 um and an output NMOS of 1 um, which load A further. Run by
-``phases.search`` with no wiring on A (2 fF on B, 3 fF on each output), the
-same search picks sizes the model puts at 660 ps at ss_cold and 164 fJ at
-ff_hot, so the energy row looks out of reach with this topology and offset aim,
-as the sizing study of the design review (R16) found. Attempts 2 and 3, a layout with less
-wiring on A and a second search, are not made yet.
+Attempt 1 is the search above with the present layout: the 9T gave 1253 ps at
+ss_cold and 966 ps at ss_hot and 220 fJ at ff_hot, the 11T 966 ps, 874 ps and
+216 fJ. The model puts the cause in the A nodes. Wiring is 12 fF of their
+34 fF, and the stall rule needs T1 and T2 of 2 um and an output NMOS of 1 um,
+which load A further. Run by ``phases.search`` with no wiring on A (2 fF on B,
+3 fF on each output), the same search picks sizes the model puts at 660 ps at
+ss_cold and 164 fJ at ff_hot, so the energy row looks out of reach with this
+topology and offset aim, as the sizing study of the design review (R16) found.
+
+Attempt 2 was made on the model alone, not in a run: the least energy at
+ff_hot that any candidate reaches under the offset, memory and stall aims,
+whatever its delay, is 215 fJ for the 11T and 230 fJ for the 9T in the model,
+against 234 and 240 fJ for the sizes of attempt 1. Neither is near 120 fJ, so
+no size in the candidate set meets the energy row. Attempt 3, a layout with
+less wiring on A and a new search, is not made yet.
 
 The tail fault
 ~~~~~~~~~~~~~~
 
-Doubling T7's L moves the delay by 0.8% at ss_cold (1259.4 to 1269.4 ps) and
-3% at ss_hot (971.9 to 999.3 ps). The delay row fails without the fault, so
-tail_l_doubled cannot be caught there and is listed. The datasheet's delay row
-(``delay_datasheet``, our own) is set at the worst corner's 1259.4 ps plus 0.5%,
-1265 ps, and tail_l_doubled_datasheet fails it.
+Doubling T7's L moves the 9T's delay by 0.8% at ss_cold (1252.6 to 1262.6 ps)
+and 2.8% at ss_hot (965.6 to 992.9 ps), and the 11T's by 1.0% at ss_cold
+(966.4 to 976.5 ps). The delay row fails without the fault, so tail_l_doubled
+cannot be caught there and is listed. Each variant's datasheet delay row
+(``delay_datasheet``, our own, in ``signoff/strongarm_datasheet_$variant.toml``)
+is set at the worst corner's delay plus 0.4% (1258 ps) or 0.5% (971 ps), and
+tail_l_doubled_datasheet must fail it.
 
 Offset
 ------
@@ -400,11 +418,11 @@ moves it by -3.000 mV on the schematic (``tests/test_offset.py``).
    * - strongarm-9t, 2026-12-25
      - 4.40
      - +0.03
-     - +83.5 mV
+     - +83.4 mV
    * - strongarm-11t, 2026-12-25
-     - 4.03
-     - +0.13
-     - +95.4 mV
+     - 3.03
+     - +0.00
+     - +94.8 mV
 
 Both rows are met, with little margin on sigma: 40 samples leave the sigma
 uncertain by about 11%. The half_width_input fault (T5 at half width in the
@@ -441,7 +459,16 @@ extracted 9T netlist of the first searched layout, with the trip bench and
 low by 1.74, since it divides their threshold mismatch by the whole
 amplification gain, and this is listed as a miss in ``signoff/pending``.
 
-MC500_PLACEHOLDER
+``make mc`` ran 500 samples of the offset bench at tt on the extracted 9T
+latch on 2026-12-25 (``signoff sim signoff/strongarm.toml offset --samples
+500``, 6 cores, about 32 minutes). The mean was +0.376 mV and the sigma
+4.112 mV, both within the rows' limits.
+
+.. figure:: strongarm_9t_offset_histogram.png
+   :width: 60%
+
+   Offset of the 9T latch at tt over 500 samples, from that run, with a
+   Gaussian of the same mean and sigma.
 
 Benches
 -------

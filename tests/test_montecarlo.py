@@ -303,3 +303,13 @@ def test_one_pair_sample_repeats_and_others_stay_nominal(tmp_path, kit):
     quiet = tmp_path / "quiet.spice"
     quiet.write_text(re.sub(r"(?m)^(X\S+ .* sg13_lv_[np]mos .*)$", r"\1 mm_ok=0", SCHEMATIC.read_text()))
     assert abs(montecarlo.one_sample(quiet, 1, tmp_path / "quiet", kit)) <= 0.01
+
+
+def test_rows_of_a_list_of_includes_with_the_variant(tmp_path):
+    config = tmp_path / "offset.toml"
+    config.write_text('include = ["tests/cases/montecarlo/offset.limits.toml", "tests/cases/montecarlo/$variant.toml"]\n'
+                      'name = "montecarlo-case"\n')
+    with pytest.raises(montecarlo.MonteCarloError, match="9t.toml does not exist"):
+        montecarlo.sampled_rows(config, "offset.offset_mv")
+    config.write_text('include = ["tests/cases/montecarlo/offset.limits.toml"]\nname = "montecarlo-case"\n')
+    assert set(montecarlo.sampled_rows(config, "offset.offset_mv")) == {"offset_sigma", "offset_mean"}

@@ -232,6 +232,12 @@ def draw(layout, table, cache=None, variant="9t"):
     well_bottom = rows[3][0].box.bottom
     canvas.box("NWell", pmos_box.left - 0.31, well_bottom, pmos_box.right + 0.31, tie.top + prims.ring.NWELL_ENCLOSURE)
 
+    # the packed top row's pSD boxes stand closer than pSD.b allows, so one box joins them
+    if variant == "11t":
+        implant = _bounds(placed.trans * region.bbox().to_dtype(layout.dbu) for placed in rows[-1]
+                          for region in [kdb.Region(placed.primitive.cell.begin_shapes_rec(canvas.layer("pSD")))])
+        canvas.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
+
     # substrate ring, reached by a VSS track over its lower side
     content = top.dbbox()
     ring = prims.guard_ring("ptap", box=content.enlarged(RING_MARGIN, RING_MARGIN), net="VSS",

@@ -133,14 +133,18 @@ def read_toml(path: Path, what: str) -> dict:
         raise MonteCarloError(f"{what} {path} is not TOML: {error}") from None
 
 
-def sampled_rows(config, figure: str) -> dict[str, dict]:
-    """The config's rows over samples of the figure, by name, with those of its included file."""
+def sampled_rows(config, figure: str, variant: str = "9t") -> dict[str, dict]:
+    """The config's rows over samples of the figure, by name, with those of its included files."""
     document = read_toml(Path(config), "config")
     specs = list(document.get("spec", []))
 
-    # signoff reads an include from the project's root
-    if document.get("include"):
-        specs += read_toml(ROOT / document["include"], "included file").get("spec", [])
+    # signoff reads an include, or a list of them, from the project's root, with [vars] in the paths
+    included = document.get("include") or []
+    variables = {**document.get("vars", {}), "variant": variant}
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in variables.items():
+            name = name.replace(f"${key}", str(value))
+        specs += read_toml(ROOT / name, "included file").get("spec", [])
     return {spec["name"]: spec for spec in specs if spec.get("figure") == figure and spec.get("samples")}
 
 

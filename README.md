@@ -84,6 +84,6 @@ The decks in `benches/` are plain ngspice decks that `signoff` runs on the extra
 
 ## Status
 
-Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma (4.40 and 4.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1259 ps and the 11T 915 ps at ss_cold, against 700 ps), energy (222 and 210 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The rest of the primitives' sign-off, the layout checks of the guard ring and dummies, and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma over 40 samples (4.40 and 3.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1253 ps and the 11T 966 ps at ss_cold, against 700 ps), energy (220 and 216 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The rest of the primitives' sign-off, the layout checks of the guard ring and dummies, and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
 
 `make test` leaves out the test cases that `signoff/pending` lists as misses (rows `phalatch:miss:...`), and `python3 -m pytest --listed-misses` runs only those. CI runs both, and fails when a listed miss starts to pass.
