@@ -3,12 +3,10 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +15,7 @@ from phalatch import benches
 from phalatch import kit as kits
 from phalatch import sizing
 from phalatch import spice
+from phalatch.characterise import compare
 from phalatch.sizing import phases
 
 ROOT = benches.ROOT
@@ -27,7 +26,6 @@ PAIRS_OUT = ROOT / "build" / "mc" / "pairs"
 PAIRS = {"T5, T6": ("T5", "T6"), "T3, T4": ("T3", "T4"), "T1, T2": ("T1", "T2")}
 MODELS = {kind: model for model, kind in kits.DEVICES.items()}
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLED_WHERE = re.compile(r"^(?P<corner>[^,]+), (?P<statistic>.+) of (?P<count>\d+) samples?$")
 MM_OK = re.compile(r"(?i)\bmm_ok\s*=\s*(\S+)")
 
@@ -102,50 +100,22 @@ def sample_values(spec, figure: str, corner: str, samples: int) -> list[float]:
     return values
 
 
+def from_compare(function, *arguments):
+    """A reader of phalatch.characterise.compare, its errors given as this module's."""
+    try:
+        return function(*arguments)
+    except compare.CompareError as error:
+        raise MonteCarloError(str(error)) from None
+
+
 def read_values(path) -> list[dict]:
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MonteCarloError(f"{path} does not exist, so signoff did not finish the run") from None
-    rows = list(csv.reader(text.splitlines()))
-    if not rows or rows[0] != VALUES_HEADER:
-        raise MonteCarloError(f"{path} does not begin with the header {','.join(VALUES_HEADER)}")
-    table = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(VALUES_HEADER):
-            raise MonteCarloError(f"{path}:{number} has {len(row)} fields, not {len(VALUES_HEADER)}")
-        entry = dict(zip(VALUES_HEADER, row))
-        try:
-            entry["value"] = float(entry["value"])
-        except ValueError:
-            raise MonteCarloError(f"{path}:{number} has the value {entry['value']!r}, which is no number") from None
-        table.append(entry)
-    return table
-
-
-def read_toml(path: Path, what: str) -> dict:
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise MonteCarloError(f"{what} {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MonteCarloError(f"{what} {path} is not TOML: {error}") from None
+    return from_compare(compare.read_values, path)
 
 
 def sampled_rows(config, figure: str, variant: str = "9t") -> dict[str, dict]:
     """The config's rows over samples of the figure, by name, with those of its included files."""
-    document = read_toml(Path(config), "config")
-    specs = list(document.get("spec", []))
-
-    # signoff reads an include, or a list of them, from the project's root, with [vars] in the paths
-    included = document.get("include") or []
-    variables = {**document.get("vars", {}), "variant": variant}
-    for name in [included] if isinstance(included, str) else included:
-        for key, value in variables.items():
-            name = name.replace(f"${key}", str(value))
-        specs += read_toml(ROOT / name, "included file").get("spec", [])
-    return {spec["name"]: spec for spec in specs if spec.get("figure") == figure and spec.get("samples")}
+    rows = from_compare(compare.read_config, Path(config), variant).rows
+    return {row["name"]: row for row in rows if row.get("figure") == figure and row.get("samples")}
 
 
 def corner_of(where: str) -> str:
