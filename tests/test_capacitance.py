@@ -183,3 +183,32 @@ def test_module_runs(tmp_path):
     )
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+# a mirror of the caller's own, for the primitives' pairs
+
+PAIR_NETLIST = """* a pair, Magic style
+.subckt pair DA DB S B
+XA DA__1 G S B sg13_lv_nmos w=1u l=0.13u
+XB DB__1 G S B sg13_lv_nmos w=1u l=0.13u
+Cw0 DA__1 B 1.000f
+Cw1 DB B {db_b}f
+Cw2 DA S 0.300f
+Cw3 DB__2 S 0.300f
+.ends
+"""
+
+
+@pytest.mark.parametrize("db_b, over", [("1.009", 0), ("1.011", 2)])
+def test_own_mirror_of_a_pair(tmp_path, db_b, over):
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR_NETLIST.format(db_b=db_b))
+    comparison = capacitance.compare(path, 0.01, mirror_map=capacitance.parse_mirror("DA:DB", "S,B"))
+    assert len(comparison.over_bound) == over  # the total and the coupling to B
+    assert comparison.largest.p_name in ("DA total", "DA-B")
+
+
+@pytest.mark.parametrize("twins, common", [("DA-DB", ""), ("DA:", "S"), ("DA:DB", "DA"), ("DA:DB,DA:DC", "")])
+def test_garbled_mirror_fails(twins, common):
+    with pytest.raises(capacitance.CapacitanceError):
+        capacitance.parse_mirror(twins, common)

@@ -13,12 +13,45 @@ TWINS = (("INP", "INN"), ("a_p", "a_n"), ("b_p", "b_n"), ("OUTP", "OUTN"))
 COMMON = ("tail", "CLK", "VDD", "VSS")
 BOUND_FF = 0.01
 
-MIRROR = {**dict(TWINS), **{n: p for p, n in TWINS}, **{net: net for net in COMMON}}
-CANONICAL = {net.lower(): net for net in MIRROR}
 
-# Order of the mirrored nets (twin index, then P before N) and of the common nets after them
-RANK = {net: (index, side) for index, twin in enumerate(TWINS) for side, net in enumerate(twin)}
-RANK.update({net: (len(TWINS) + index, 0) for index, net in enumerate(COMMON)})
+@dataclass(frozen=True)
+class Mirror:
+    """The twins of a mirrored layout (P side first) and its common nets, which are their own images."""
+    twins: tuple
+    common: tuple
+    lead: str = "a_p"       # the net whose couplings a_max_diff_ff covers
+
+    @property
+    def images(self):
+        return {**dict(self.twins), **{n: p for p, n in self.twins}, **{net: net for net in self.common}}
+
+    @property
+    def canonical(self):
+        return {net.lower(): net for net in self.images}
+
+    @property
+    def rank(self):
+        # order of the mirrored nets (twin index, then P before N) and of the common nets after them
+        rank = {net: (index, side) for index, twin in enumerate(self.twins) for side, net in enumerate(twin)}
+        rank.update({net: (len(self.twins) + index, 0) for index, net in enumerate(self.common)})
+        return rank
+
+
+LATCH = Mirror(TWINS, COMMON)
+
+
+def parse_mirror(twins: str, common: str) -> Mirror:
+    """A mirror from text such as 'DA:DB,SA:SB' and 'S,B'."""
+    pairs = []
+    for item in twins.split(","):
+        sides = item.split(":")
+        if len(sides) != 2 or not all(sides):
+            raise CapacitanceError(f"twins: {item!r} is not P:N")
+        pairs.append(tuple(sides))
+    names = [net for pair in pairs for net in pair] + [net for net in common.split(",") if net]
+    if len(set(names)) != len(names):
+        raise CapacitanceError(f"twins and common nets name a net twice: {', '.join(names)}")
+    return Mirror(tuple(pairs), tuple(net for net in common.split(",") if net), pairs[0][0])
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
 SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -87,9 +120,9 @@ def parse_value(text: str) -> float:
     return float(match.group(1)) * SCALE[suffix[0]]
 
 
-def net_of(node: str) -> str:
+def net_of(node: str, mirror_map: Mirror = LATCH) -> str:
     net = node.split("__", 1)[0] or node
-    return CANONICAL.get(net.lower(), net)
+    return mirror_map.canonical.get(net.lower(), net)
 
 
 def cards(text: str):
@@ -122,7 +155,7 @@ def card_nodes(fields: list[str]) -> list[str]:
     return fields[1:3]
 
 
-def read_netlist(path, cell: str | None = None) -> Netlist:
+def read_netlist(path, cell: str | None = None, mirror_map: Mirror = LATCH) -> Netlist:
     path = Path(path)
     try:
         text = path.read_text()
@@ -166,9 +199,9 @@ def read_netlist(path, cell: str | None = None) -> Netlist:
 
     # Nets and wiring capacitors
     ports, body = subcircuits[cell]
-    nets, couplings, capacitors = {net_of(port) for port in ports}, {}, 0
+    nets, couplings, capacitors = {net_of(port, mirror_map) for port in ports}, {}, 0
     for number, fields in body:
-        nets.update(net_of(node) for node in card_nodes(fields))
+        nets.update(net_of(node, mirror_map) for node in card_nodes(fields))
         if fields[0][0].lower() != "c":
             continue
         if len(fields) < 4:
@@ -180,53 +213,62 @@ def read_netlist(path, cell: str | None = None) -> Netlist:
                 f"{path}:{number}: capacitor {fields[0]} has the value {fields[3]!r}, not a number"
             ) from None
         capacitors += 1
-        first, second = net_of(fields[1]), net_of(fields[2])
+        first, second = net_of(fields[1], mirror_map), net_of(fields[2], mirror_map)
         if first != second:
             key = frozenset((first, second))
             couplings[key] = couplings.get(key, 0.0) + farads
 
     if not capacitors:
         raise CapacitanceError(f"subcircuit {cell} in {path} has no capacitor")
-    absent = [net for twin in TWINS for net in twin if net not in nets]
+    absent = [net for twin in mirror_map.twins for net in twin if net not in nets]
     if absent:
         raise CapacitanceError(f"subcircuit {cell} in {path} has no net {', '.join(absent)}")
     return Netlist(path, cell, frozenset(nets), couplings)
 
 
-def mirror(key: frozenset) -> frozenset:
-    return frozenset(MIRROR.get(net, net) for net in key)
+def mirror(key: frozenset, mirror_map: Mirror = LATCH) -> frozenset:
+    images = mirror_map.images
+    return frozenset(images.get(net, net) for net in key)
 
 
-def order(net: str):
-    return (0, RANK[net], "") if net in RANK else (1, (0, 0), net)
+def order(net: str, mirror_map: Mirror = LATCH):
+    rank = mirror_map.rank
+    return (0, rank[net], "") if net in rank else (1, (0, 0), net)
 
 
-def compare_nets(netlist: Netlist, bound_ff: float = BOUND_FF) -> Comparison:
+def compare_nets(netlist: Netlist, bound_ff: float = BOUND_FF, mirror_map: Mirror = LATCH) -> Comparison:
+    images, rank = mirror_map.images, mirror_map.rank
+    twin_of = dict(mirror_map.twins)
+    lead_nets = {mirror_map.lead, twin_of.get(mirror_map.lead, mirror_map.lead)}
+
     def farads(key):
         return netlist.couplings.get(key, 0.0)
 
     # Totals of each twin
     pairs = []
-    for p_net, n_net in TWINS:
+    for p_net, n_net in mirror_map.twins:
         p_total = sum(value for key, value in netlist.couplings.items() if p_net in key)
         n_total = sum(value for key, value in netlist.couplings.items() if n_net in key)
         pairs.append(Pair(f"{p_net} total", f"{n_net} total", p_total * 1e15, n_total * 1e15,
-                          p_net == "a_p"))
+                          p_net == mirror_map.lead))
 
     # Couplings, named from the P side: the twin that comes first is the P net
+    def ordered(net):
+        return order(net, mirror_map)
+
     leads = {}
     for key in netlist.couplings:
-        if mirror(key) == key:
+        if mirror(key, mirror_map) == key:
             continue
-        lead, other = sorted(key, key=order)
-        if RANK[lead][1] == 1:
-            lead, other = MIRROR[lead], MIRROR.get(other, other)
+        lead, other = sorted(key, key=ordered)
+        if rank[lead][1] == 1:
+            lead, other = images[lead], images.get(other, other)
         leads[(lead, other)] = frozenset((lead, other))
-    for lead, other in sorted(leads, key=lambda names: (order(names[0]), order(names[1]))):
+    for lead, other in sorted(leads, key=lambda names: (ordered(names[0]), ordered(names[1]))):
         key = leads[(lead, other)]
-        n_lead, n_other = MIRROR[lead], MIRROR.get(other, other)
+        n_lead, n_other = images[lead], images.get(other, other)
         pairs.append(Pair(f"{lead}-{other}", f"{n_lead}-{n_other}", farads(key) * 1e15,
-                          farads(mirror(key)) * 1e15, bool(key & {"a_p", "a_n"})))
+                          farads(mirror(key, mirror_map)) * 1e15, bool(key & lead_nets)))
 
     largest = pairs[0]
     for pair in pairs[1:]:
@@ -236,10 +278,10 @@ def compare_nets(netlist: Netlist, bound_ff: float = BOUND_FF) -> Comparison:
     return Comparison(netlist.cell, bound_ff, pairs, largest, over_bound)
 
 
-def compare(path, bound_ff: float = BOUND_FF, cell: str | None = None) -> Comparison:
+def compare(path, bound_ff: float = BOUND_FF, cell: str | None = None, mirror_map: Mirror = LATCH) -> Comparison:
     if not bound_ff >= 0:
         raise CapacitanceError(f"the bound must be 0 fF or more, got {bound_ff}")
-    return compare_nets(read_netlist(path, cell), bound_ff)
+    return compare_nets(read_netlist(path, cell, mirror_map), bound_ff, mirror_map)
 
 
 def report(comparison: Comparison) -> str:
@@ -265,6 +307,9 @@ def main(argv=None) -> int:
     parser.add_argument("--bound-ff", type=float, default=BOUND_FF,
                         help=f"largest difference counted as matched, fF (default {BOUND_FF})")
     parser.add_argument("--cell", default=None, help="subcircuit to read when the netlist has several")
+    parser.add_argument("--twins", default=None,
+                        help="mirrored nets as P:N pairs, as DA:DB,SA:SB (default the latch's)")
+    parser.add_argument("--common", default="", help="nets that are their own mirror image, as S,B")
     arguments = parser.parse_args(argv)
 
     netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -272,7 +317,8 @@ def main(argv=None) -> int:
         print("capacitance: give a netlist or set SIGNOFF_NETLIST", file=sys.stderr)
         return 2
     try:
-        comparison = compare(netlist, arguments.bound_ff, arguments.cell)
+        mirror_map = LATCH if arguments.twins is None else parse_mirror(arguments.twins, arguments.common)
+        comparison = compare(netlist, arguments.bound_ff, arguments.cell, mirror_map)
     except CapacitanceError as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 2
