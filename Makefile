@@ -13,7 +13,7 @@ MC_SAMPLES ?= 500
 MC_CORES ?= 4
 MC_OUT := build/mc/$(MC_BENCH)
 
-.PHONY: help setup all sizing layout extract prims test signoff mc compare clean
+.PHONY: help setup all sizing layout extract prims draw test signoff mc compare clean
 
 help:
 	@echo "make setup            install the package and its test tools"
@@ -22,6 +22,7 @@ help:
 	@echo "make layout           build the latch (VARIANT=9t) into build/strongarm_<variant>/"
 	@echo "make extract          extract the latch (VARIANT=9t) into build/extracted/strongarm_<variant>.spice"
 	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
+	@echo "make draw SEED=N COUNT=N  draw random primitive parameters, build each and run drc and lvs (a score, not in CI)"
 	@echo "make test             run the tests"
 	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
 	@echo "make mc               build, then $(MC_SAMPLES) mismatch samples of the offset at tt into $(MC_OUT)/, with its histogram"
@@ -50,6 +51,12 @@ prims:
 	$(PYTHON) -m phalatch.cli prim switch --device nmos --w 6 --l 0.13 --nf 4
 	$(PYTHON) -m phalatch.cli prim ring --kind ptap --width 6 --height 4
 	$(PYTHON) -m phalatch.blocks.cells build/prim_cells
+
+SEED ?= 1
+COUNT ?= 10
+
+draw:
+	$(PYTHON) -m phalatch.blocks.draw $(SEED) $(COUNT)
 
 test:
 	$(PYTHON) -m pytest -q

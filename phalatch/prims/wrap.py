@@ -23,12 +23,13 @@ def in_ring(draw, name, ring_kind, layout=None, body="B"):
                       layout=layout, name=f"{name}_ring", labels=False)
     canvas.cell.insert(kdb.DCellInstArray(ring.cell.cell_index(), kdb.DTrans()))
 
-    # body track down to the ring's lower side, just inside the track's left end
+    # body track stretched past its left end, where no via of the row stands, and dropped to the ring
     track = min((pin.box for pin in core.pins if pin.net == body), key=lambda box: box.bottom, default=None)
     if track is not None:
-        x = track.left + geo.VIA_PAD_LONG / 2
+        x = track.left - 0.25
         y = track.center().y
-        canvas.via1(x, y)
+        canvas.box("Metal2", x - geo.VIA / 2 - 0.05, track.bottom, track.left + 0.01, track.top)
+        canvas.via1(x, y, horizontal=False)
         canvas.box("Metal1", x - geo.M1_WIDTH / 2, ring.pins[0].box.top - 0.01, x + geo.M1_WIDTH / 2, y)
 
     pins = [pin for pin in core.pins if pin.net != body] + [ring.pins[0]]
