@@ -298,17 +298,19 @@ change by reading made findings R11 to R14. The case itself is I9.
      - The cells ``adb_pair_common``, ``adb_pair_split``,
        ``adb_pair_unequal``, ``adb_pair_crossed``, ``adb_xcouple_pmos`` and
        ``adb_xcouple_split`` of ``signoff/prims.toml`` each pass drc and lvs
-       on their own in ``test_adb_cells_pass_drc_and_lvs``. The whole
-       primitives' sign-off run is not in CI yet
-       (``phalatch:signoff:prims_spec``).
+       on their own in ``test_adb_cells_pass_drc_and_lvs``, and CI runs
+       ``signoff run signoff/prims.toml`` whole, where the two ADB pairs
+       without a crossing also hold the project's balance rows (0.0005 fF
+       between A's and B's extracted wiring in a run of 2026-12-25).
    * - R14
      - The statement of work asks for a common-centroid pair, and after the
        change no pair inside the latch is one, with nothing saying why.
      - The design notes give the reason with figures, and the common-centroid
        patterns stay in the library.
      - The section "Why the latch pairs are not common-centroid" of
-       ``doc/strongarm.rst``. The ABBA command line of the statement is not
-       signed off among the primitives yet (``phalatch:signoff:prims_cells``).
+       ``doc/strongarm.rst``. The ABBA command line of the statement is the
+       ``cmd_pair`` cell of ``signoff/prims.toml``, clean in DRC and LVS in a
+       run of 2026-12-25, beside the ABAB, AB and DABBAD cells of the sweep.
 
 Second review
 -------------

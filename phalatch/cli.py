@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -9,44 +10,96 @@ import klayout.db as kdb
 
 from phalatch import devices, kit, prims, sizing
 from phalatch.sizing import phases, report, sweeps
-from phalatch.prims import geometry as geo
 
 
-def _write_primitive(primitive, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = primitive.cell.name
+class OutputError(Exception):
+    pass
+
+
+def _output_paths(arguments, name):
+    """The GDS, netlist and pins paths: -o FILE.gds and its stem, else NAME.* in the --out folder."""
+    if arguments.output is None:
+        gds = Path(arguments.out) / f"{name}.gds"
+    else:
+        gds = Path(arguments.output)
+        if gds.suffix != ".gds" or gds.stem in ("", "."):
+            raise OutputError(f"-o: '{gds}' must name a file ending in .gds")
+    stem = gds.with_suffix("")
+    return [gds, stem.with_suffix(".spice"), stem.with_suffix(".pins.json")]
+
+
+def _check_writable(path):
+    """Refuse an output folder that cannot be made or written, before anything is drawn."""
+    folder = path.parent.absolute()
+    while not folder.exists():
+        folder = folder.parent
+    if not folder.is_dir():
+        raise OutputError(f"cannot write {path}: {folder} is not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise OutputError(f"cannot write {path}: {folder} is not writable")
+
+
+def _write_primitive(primitive, paths):
+    gds, spice, pins_json = paths
     pins = [{"name": pin.name, "layer": pin.layer, "net": pin.net,
              "box": [pin.box.left, pin.box.bottom, pin.box.right, pin.box.top]} for pin in primitive.pins]
-    outputs = {
-        folder / f"{name}.spice": primitive.netlist,
-        folder / f"{name}.pins.json": json.dumps(pins, indent=1) + "\n",
-    }
-    # write the text views under temporary names first, so a failed run leaves no partial view
-    partials = []
-    for path, text in outputs.items():
-        partial = path.with_name(f".{path.name}.partial")
-        partial.write_text(text)
-        partials.append((partial, path))
-    gds = geo.write_gds(primitive.cell, folder / f"{name}.gds")
-    for partial, path in partials:
-        partial.replace(path)
+
+    # every view goes under a temporary name first, so a failed run leaves none of them
+    partials = {path: path.with_name(f".{path.name}.partial") for path in paths}
+    try:
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        partials[spice].write_text(primitive.netlist)
+        partials[pins_json].write_text(json.dumps(pins, indent=1) + "\n")
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.clear_cells()
+        options.add_cell(primitive.cell.cell_index())
+        primitive.cell.layout().write(str(partials[gds]), options)
+        for path, partial in partials.items():
+            partial.replace(path)
+    except (OSError, RuntimeError) as error:
+        for partial in partials.values():
+            partial.unlink(missing_ok=True)
+        raise OutputError(f"cannot write {gds}: {error}") from None
     return gds
 
 
 def _prim(arguments):
-    common = dict(name=arguments.name or arguments.primitive)
+    if arguments.primitive == "ring" and arguments.around is not None:
+        if arguments.width is not None or arguments.height is not None:
+            raise prims.ParameterError("around: give either --around or --width and --height, not both")
+        name = arguments.name or f"{Path(arguments.around).stem}_ring"
+    elif arguments.primitive == "ring" and (arguments.width is None or arguments.height is None):
+        raise prims.ParameterError("width: a ring needs --width and --height, or --around FILE.gds")
+    else:
+        name = arguments.name or arguments.primitive
+    paths = _output_paths(arguments, name)
+    for path in paths:
+        _check_writable(path)
+
+    common = dict(name=name)
     if arguments.primitive in ("pair", "xcouple"):
         function = prims.diff_pair if arguments.primitive == "pair" else prims.cross_coupled
-        primitive = function(arguments.device, arguments.w, arguments.l, arguments.nf, arguments.pattern,
+        primitive = function(arguments.dev, arguments.w, arguments.l, arguments.nf, arguments.pattern,
                              arguments.dummies, arguments.sources, **common)
+    elif arguments.primitive == "switch" and arguments.tg:
+        primitive = prims.transmission_gate(arguments.w, arguments.wp or 2 * arguments.w, arguments.l,
+                                            arguments.nf, **common)
     elif arguments.primitive == "switch":
-        primitive = prims.switch(arguments.device, arguments.w, arguments.l, arguments.nf,
+        primitive = prims.switch(arguments.dev, arguments.w, arguments.l, arguments.nf,
                                  arguments.dummies, **common)
+    elif arguments.primitive == "mirror":
+        primitive = prims.mirror(arguments.dev, arguments.w, arguments.l, arguments.nf, arguments.ratios,
+                                 arguments.dummies, **common)
+    elif arguments.primitive == "array":
+        primitive = prims.unit_array(arguments.dev, arguments.w, arguments.l, arguments.nf, arguments.rows,
+                                     arguments.columns, **common)
+    elif arguments.around is not None:
+        primitive = prims.guard_ring_around(arguments.around, arguments.kind, net=arguments.net, **common)
     else:
         box = kdb.DBox(0, 0, arguments.width, arguments.height)
         primitive = prims.guard_ring(arguments.kind, box=box, net=arguments.net, **common)
-    path = _write_primitive(primitive, arguments.out)
+    path = _write_primitive(primitive, paths)
     print(f"wrote {path}")
     return 0
 
@@ -65,6 +118,13 @@ def _block(arguments):
     return 0
 
 
+def _ratios(text):
+    try:
+        return tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"ratios: {text!r} is not whole numbers with commas, as 1,2") from None
+
+
 def parser():
     top = argparse.ArgumentParser(prog="phalatch", description="Matched layout primitives and StrongARM latches "
                                   "for IHP SG13G2.")
@@ -75,7 +135,8 @@ def parser():
     for name, text in (("pair", "common-centroid differential pair"), ("xcouple", "cross-coupled pair"),
                        ("switch", "multi-finger switch")):
         command = kinds.add_parser(name, help=text)
-        command.add_argument("--device", default="nmos", choices=["nmos", "pmos"])
+        command.add_argument("--dev", "--device", dest="dev", default=prims.DEFAULT_DEVICE,
+                             help="the kit's device, sg13_lv_nmos or sg13_lv_pmos (nmos or pmos for short)")
         command.add_argument("--w", type=float, required=True, help="total width of each device, um")
         command.add_argument("--l", type=float, required=True, help="length, um")
         command.add_argument("--nf", type=int, default=2, help="fingers of each device")
@@ -84,14 +145,36 @@ def parser():
         if name != "switch":
             command.add_argument("--pattern", default="ABBA", help="unit order, letters A, B and D")
             command.add_argument("--sources", default="common", choices=["common", "split"])
-    ring = kinds.add_parser("ring", help="guard ring round a box")
+        else:
+            command.add_argument("--tg", action="store_true",
+                                 help="a transmission gate: NMOS of width --w and PMOS of width --wp in parallel")
+            command.add_argument("--wp", type=float, default=None, help="the gate's PMOS width, um (default 2 w)")
+    for name, text in (("mirror", "current mirror, a reference and outputs in whole units"),
+                       ("array", "rows and columns of one unit, a gate pin each")):
+        command = kinds.add_parser(name, help=text)
+        command.add_argument("--dev", "--device", dest="dev", default=prims.DEFAULT_DEVICE,
+                             help="the kit's device, sg13_lv_nmos or sg13_lv_pmos (nmos or pmos for short)")
+        command.add_argument("--w", type=float, required=True, help="width of one unit, um")
+        command.add_argument("--l", type=float, required=True, help="length, um")
+        command.add_argument("--nf", type=int, default=1, help="fingers of one unit")
+        if name == "mirror":
+            command.add_argument("--ratios", type=_ratios, default=(1, 1),
+                                 help="units of the reference and of each output, as 1,2")
+            command.add_argument("--dummies", type=int, default=1, help="dummy units at each end, 1 or 2")
+        else:
+            command.add_argument("--rows", type=int, default=2)
+            command.add_argument("--columns", type=int, default=2)
+    ring = kinds.add_parser("ring", help="guard ring round a box or round the top cell of a GDS file")
     ring.add_argument("--kind", default="ptap", choices=["ptap", "ntap"])
-    ring.add_argument("--width", type=float, required=True, help="inside width, um")
-    ring.add_argument("--height", type=float, required=True, help="inside height, um")
+    ring.add_argument("--around", default=None, metavar="FILE.gds", help="GDS file whose top cell the ring encloses")
+    ring.add_argument("--width", type=float, default=None, help="inside width, um")
+    ring.add_argument("--height", type=float, default=None, help="inside height, um")
     ring.add_argument("--net", default=None)
     for command in kinds.choices.values():
         command.add_argument("--name", default=None, help="cell name")
-        command.add_argument("--out", default="build/prims", help="output folder")
+        command.add_argument("-o", "--output", default=None, metavar="FILE.gds",
+                             help="GDS to write, with FILE.spice and FILE.pins.json beside it")
+        command.add_argument("--out", default="build/prims", help="output folder when -o is not given")
 
     block = commands.add_parser("block", help="build a block")
     blocks = block.add_subparsers(dest="block", required=True)
@@ -107,7 +190,7 @@ def main(argv=None):
         if arguments.command == "prim":
             return _prim(arguments)
         return _block(arguments)
-    except (prims.ParameterError, ValueError, kit.KitError, devices.DeviceError, sweeps.CacheError,
+    except (prims.ParameterError, ValueError, OutputError, kit.KitError, devices.DeviceError, sweeps.CacheError,
             sweeps.SpiceError) as error:
         print(f"phalatch: {error}", file=sys.stderr)
         return 2

@@ -9,6 +9,7 @@ from phalatch.prims import geometry as geo
 from phalatch.prims.geometry import Canvas, Pin  # noqa: F401 (part of the API)
 
 MODELS = {pcell: model for model, pcell in kit.DEVICES.items()}
+DEFAULT_DEVICE = "sg13_lv_nmos"
 
 
 class Primitive(NamedTuple):
@@ -25,9 +26,32 @@ def on_grid(value):
     return abs(value / geo.GRID - round(value / geo.GRID)) < 1e-6
 
 
+def device_kind(dev, kind=None):
+    """The short kind (nmos or pmos) of a device given by the kit's name or by its kind.
+
+    kind= is the older keyword for the same argument and wins over the default dev. Given with any
+    other dev, the two must name the same device.
+    """
+    chosen = _short_kind("dev", dev)
+    if kind is None:
+        return chosen
+    older = _short_kind("kind", kind)
+    if dev != DEFAULT_DEVICE and older != chosen:
+        raise ParameterError(f"dev: '{dev}' and kind '{kind}' name different devices, give only dev")
+    return older
+
+
+def _short_kind(parameter, name):
+    if name in kit.DEVICES:
+        return kit.DEVICES[name]
+    if name in MODELS:
+        return name
+    raise ParameterError(f"{parameter}: '{name}' is not a device phalatch draws, use one of "
+                         f"{', '.join(kit.DEVICES)} (or {' or '.join(MODELS)} for short)")
+
+
 def check_common(kind, w, l, nf):
-    if kind not in MODELS:
-        raise ParameterError(f"device: '{kind}' is not one of {', '.join(MODELS)}")
+    kind = _short_kind("dev", kind)
     if not isinstance(nf, int) or nf < 1:
         raise ParameterError(f"nf: {nf!r} must be a whole number of fingers, 1 or more")
     for name, width, length in (("w", w, kit.L_MIN_UM), ("l", max(w, kit.W_MIN_UM), l)):

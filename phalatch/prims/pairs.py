@@ -95,22 +95,24 @@ def _pair(kind, w, l, nf, pattern, dummies, sources, layout, name, labels, cache
     return base.Primitive(canvas.cell, base.subckt(name, ports, lines), pins)
 
 
-def diff_pair(kind="nmos", w=2.0, l=0.13, nf=2, pattern="ABBA", dummies=1, sources="common",
-              layout=None, name="diff_pair", labels=True, cache=None, wb=None, crossed=False, metal2=None):
+def diff_pair(dev=base.DEFAULT_DEVICE, w=2.0, l=0.13, nf=2, pattern="ABBA", dummies=1, sources="common",
+              layout=None, name="diff_pair", labels=True, cache=None, wb=None, crossed=False, metal2=None,
+              kind=None):
     """Two matched devices A and B with their gates as pins.
 
-    In the ADB pattern B may have its own width wb, and crossed=True takes each gate across the axis to
-    a pin under the other device (GB under A, GA under B), GB on Metal2 unless metal2="GA".
+    dev is sg13_lv_nmos or sg13_lv_pmos, or nmos or pmos for short. In the ADB pattern B may have its own
+    width wb, and crossed=True takes each gate across the axis to a pin under the other device (GB under
+    A, GA under B), GB on Metal2 unless metal2="GA".
     """
-    return _pair(kind, w, l, nf, pattern, dummies, sources, layout, name, labels, cache, crossed=False,
-                 wb=wb, gates_crossed=crossed, metal2=metal2)
+    return _pair(base.device_kind(dev, kind), w, l, nf, pattern, dummies, sources, layout, name, labels,
+                 cache, crossed=False, wb=wb, gates_crossed=crossed, metal2=metal2)
 
 
-def cross_coupled(kind="nmos", w=2.0, l=0.13, nf=2, pattern="ABBA", dummies=1, sources="common",
-                  layout=None, name="cross_coupled", labels=True, cache=None, wb=None, metal2="DA"):
+def cross_coupled(dev=base.DEFAULT_DEVICE, w=2.0, l=0.13, nf=2, pattern="ABBA", dummies=1, sources="common",
+                  layout=None, name="cross_coupled", labels=True, cache=None, wb=None, metal2="DA", kind=None):
     """A matched pair whose gates are wired to the opposite drains.
 
     In the ADB pattern the gate nets cross the axis, metal2 (DA or DB) on Metal2 and the other on Metal3.
     """
-    return _pair(kind, w, l, nf, pattern, dummies, sources, layout, name, labels, cache, crossed=True,
-                 wb=wb, metal2=metal2)
+    return _pair(base.device_kind(dev, kind), w, l, nf, pattern, dummies, sources, layout, name, labels,
+                 cache, crossed=True, wb=wb, metal2=metal2)

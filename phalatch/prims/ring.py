@@ -1,5 +1,8 @@
 """Substrate and n-well ties: the closed guard ring and a straight well tie."""
 
+import json
+from pathlib import Path
+
 import klayout.db as kdb
 
 from phalatch.prims import base
@@ -8,6 +11,8 @@ from phalatch.prims import geometry as geo
 RING_WIDTH = 0.36
 PSD_ENCLOSURE = 0.03      # pSD.c1
 NWELL_ENCLOSURE = 0.24    # NW.e
+AROUND_MARGIN = 0.60      # as wrap.in_ring, which prims.toml signs off
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def _contacts_in(canvas, box, horizontal, margin=0.12):
@@ -64,6 +69,91 @@ def guard_ring(kind="ptap", box=None, width=RING_WIDTH, net=None, layout=None, n
         canvas.label("Metal1", net, geo.dbox(middle - 0.5, bottom.bottom, middle + 0.5, bottom.top))
     netlist = base.subckt(name, [net], [])
     return base.Primitive(canvas.cell, netlist, pins)
+
+
+def read_top_cell(path, layout):
+    """Read a GDS file into layout and return its one top cell, which must hold shapes."""
+    path = Path(path)
+    if not path.is_file():
+        raise base.ParameterError(f"around: {path} does not exist")
+    with path.open("rb") as stream:
+        header = stream.read(len(GDS_HEADER))
+    if header != GDS_HEADER:
+        raise base.ParameterError(f"around: {path} is not a GDS file (no GDS header record at its start)")
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise base.ParameterError(f"around: cannot read {path}: {error}") from None
+
+    tops = list(layout.top_cells())
+    if not tops:
+        raise base.ParameterError(f"around: {path} holds no cells")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise base.ParameterError(f"around: {path} has {len(tops)} top cells ({names}), the ring needs one")
+    if tops[0].bbox().empty():
+        raise base.ParameterError(f"around: top cell {tops[0].name} of {path} holds no shapes")
+    return tops[0]
+
+
+def guard_ring_around(path, kind="ptap", net=None, name=None, margin=AROUND_MARGIN, width=RING_WIDTH):
+    """A new top cell holding the top cell of a GDS file and a guard ring round its extent.
+
+    The netlist and pins beside the file (same stem, .spice and .pins.json) are taken over when they
+    describe that cell, so the result describes the whole cell. Without them it holds the ring only.
+    """
+    layout = kdb.Layout()
+    # a Cell does not hold its Layout alive, so hand the new layout to KLayout's side
+    layout._unmanage()
+    core = read_top_cell(path, layout)
+    name = name or f"{core.name}_ring"
+    canvas = base.new_cell(layout, name)
+    canvas.cell.insert(kdb.DCellInstArray(core.cell_index(), kdb.DTrans()))
+
+    ring = guard_ring(kind, box=core.dbbox().enlarged(margin, margin), net=net, width=width, layout=layout,
+                      name=f"{name}_{kind}", labels=False)
+    canvas.cell.insert(kdb.DCellInstArray(ring.cell.cell_index(), kdb.DTrans()))
+    base.label_pins(canvas, ring.pins)
+
+    # netlist and pins of the enclosed cell
+    path = Path(path)
+    stem = path.with_suffix("")
+    core_netlist = _subckt_of(stem.with_suffix(".spice"), core.name)
+    ring_net = ring.pins[0].net
+    if core_netlist is None:
+        return base.Primitive(canvas.cell, base.subckt(name, [ring_net], []), ring.pins)
+    core_ports = core_netlist.splitlines()[0].split()[2:]
+    ports = list(dict.fromkeys(core_ports + [ring_net]))
+    lines = [f"X{core.name} {' '.join(core_ports)} {core.name}"]
+    netlist = core_netlist.rstrip("\n") + "\n\n" + base.subckt(name, ports, lines)
+    pins = _read_pins(stem.with_suffix(".pins.json")) + ring.pins
+    return base.Primitive(canvas.cell, netlist, pins)
+
+
+def _subckt_of(path, cell_name):
+    """The subcircuit named cell_name in a netlist file, or None when the file or the subcircuit is missing."""
+    if not path.is_file():
+        return None
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", cell_name]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if fields[:1] == [".ends"]:
+                return "\n".join(lines) + "\n"
+    return None
+
+
+def _read_pins(path):
+    if not path.is_file():
+        return []
+    try:
+        return [base.Pin(pin["name"], pin["layer"], geo.dbox(*pin["box"]), pin["net"])
+                for pin in json.loads(path.read_text())]
+    except (ValueError, KeyError, TypeError) as error:
+        raise base.ParameterError(f"around: cannot read the pins in {path}: {error}") from None
 
 
 def well_tie(canvas, left, right, y, net="VDD", height=RING_WIDTH):

@@ -4,9 +4,10 @@ from phalatch.prims import base
 from phalatch.prims.row import Row, Unit
 
 
-def switch(kind="nmos", w=1.0, l=0.13, nf=1, dummies=0, layout=None, name="switch",
-           labels=True, cache=None):
+def switch(dev=base.DEFAULT_DEVICE, w=1.0, l=0.13, nf=1, dummies=0, layout=None, name="switch",
+           labels=True, cache=None, kind=None):
     """One device of nf fingers with its drain and source below and its gate above."""
+    kind = base.device_kind(dev, kind)
     base.check_common(kind, w, l, nf)
     base.check_dummies(dummies)
     canvas = base.new_cell(layout, name)

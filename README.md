@@ -20,31 +20,30 @@ make compare     # the 9T's gains over the 11T from both sign-off runs, into doc
 
 ## Use
 
-From the shell:
+From the shell, in any folder:
 
 ```
-phalatch prim pair --device nmos --w 4 --l 0.3 --nf 2 --pattern ABBA --sources split --out build/prims
-phalatch prim pair --device nmos --w 6 --l 0.3 --nf 2 --pattern ADB --sources split
-phalatch prim xcouple --device pmos --w 1 --l 0.2 --nf 2
-phalatch prim switch --device nmos --w 6 --l 0.13 --nf 4
-phalatch prim ring --kind ptap --width 6 --height 4
+phalatch prim pair --dev sg13_lv_nmos --w 2 --l 0.26 --nf 4 --pattern ABBA --dummies 1 -o build/pair.gds
+phalatch prim xcouple --dev sg13_lv_pmos --w 1 --l 0.13 --pattern ABBA
+phalatch prim ring --kind ptap --around build/pair.gds
+phalatch prim pair --dev sg13_lv_nmos --w 6 --l 0.3 --nf 2 --pattern ADB --sources split
+phalatch prim switch --dev sg13_lv_nmos --w 6 --l 0.13 --nf 4
+phalatch prim ring --kind ntap --width 6 --height 4
 phalatch block strongarm --variant 9t
 phalatch block strongarm --variant 11t
 ```
 
-Each `prim` command writes `<name>.gds`, `<name>.spice` and `<name>.pins.json`. The block command prints its sizing table and writes the layout, the xschem schematic and its netlist into `build/strongarm_9t/`.
+Each `prim` command writes a GDS with its netlist and pins beside it under the same stem (`pair.gds`, `pair.spice` and `pair.pins.json`). `-o FILE.gds` names the GDS, and without it the files go into `build/prims/` (`--out` names another folder) under the name the command prints. The files are written under temporary names and renamed, so a refused or failed run leaves none. `--dev` takes the kit's device names, and `--device nmos` or `pmos` is kept as a short form. `ring --around FILE.gds` draws the ring 0.6 um clear of the top cell of that GDS and writes a new top cell, `<stem>_ring`, holding that cell and the ring. Its netlist and pins take in those beside the GDS when they are there. A missing, empty or garbled GDS is refused. The block command prints its sizing table and writes the layout, the xschem schematic and its netlist into `build/strongarm_9t/`.
 
 From Python:
 
 ```python
-import klayout.db as kdb
 from phalatch import prims
 
-layout = kdb.Layout()
-layout.dbu = 0.001
-cell, netlist, pins = prims.diff_pair("nmos", w=4.0, l=0.3, nf=2, pattern="ABBA",
-                                      dummies=1, sources="split", layout=layout)
+cell, netlist, pins = prims.diff_pair(w=2, l=0.26, nf=4, pattern="ABBA", dummies=1)
 ```
+
+`dev` names the device of `diff_pair`, `cross_coupled` and `switch`, `"sg13_lv_nmos"` unless given, and takes `"sg13_lv_pmos"` or the short `"nmos"` and `"pmos"` too. A caller that draws several cells into one layout passes it as `layout=`.
 
 `w` is each device's total width and `nf` its total number of fingers, in um and counts. A value the kit or the pattern cannot take is refused with a message that names the parameter, and nothing is drawn.
 
@@ -55,7 +54,11 @@ The pattern `ADB` draws the pair side by side as mirror images: A whole on the l
 | `diff_pair` | devices A and B in a common-centroid row (ABBA and the like) or side by side as mirror images (ADB), with dummies at both ends, sources common (S) or split (SA, SB), gates as pins GA and GB |
 | `cross_coupled` | the same row with each gate wired to the other drain; in ADB the gates cross the axis as a twisted pair |
 | `switch` | one multi-finger device, dummies optional |
+| `transmission_gate` | an NMOS (gate EN) and a PMOS (gate ENB, in its own tied n-well) in parallel between A and Y; `phalatch prim switch --tg` |
+| `mirror` | a reference and outputs in whole units with integer ratios (`ratios=(1, 2)`), interdigitated symmetrically, the reference's diode link drawn; `phalatch prim mirror` |
+| `unit_array` | rows and columns of one unit with a gate pin each (G0, G1, ...), shared source and drain rails, a dummy border, gates in a centroid order; `phalatch prim array` |
 | `guard_ring` | a closed ptap or ntap ring of tap, contacts and Metal1 round a box |
+| `guard_ring_around` | a new top cell holding the top cell of a GDS file and a `guard_ring` round it |
 
 ## Layout style
 
@@ -84,6 +87,8 @@ The decks in `benches/` are plain ngspice decks that `signoff` runs on the extra
 
 ## Status
 
-Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma over 40 samples (4.40 and 3.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1253 ps and the 11T 966 ps at ss_cold, against 700 ps), energy (220 and 216 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The rest of the primitives' sign-off, the layout checks of the guard ring and dummies, and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma over 40 samples (4.40 and 3.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1253 ps and the 11T 966 ps at ss_cold, against 700 ps), energy (220 and 216 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) passes. The cross-quad pattern, the layout checks of the guard ring and dummies, and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+
+`signoff run signoff/prims.toml` signs off each primitive on its own in its guard ring: the six ADB pairs, the statement's command lines, the mirror, the array, the transmission gate, the switches and a fixed sweep to the edges of the parameter ranges. `make draw SEED=N COUNT=N` draws random parameters, builds each draw and runs DRC and LVS on it, and prints the survivors. It is a score we run with a new seed now and then, not part of CI.
 
 `make test` leaves out the test cases that `signoff/pending` lists as misses (rows `phalatch:miss:...`), and `python3 -m pytest --listed-misses` runs only those. CI runs both, and fails when a listed miss starts to pass.
