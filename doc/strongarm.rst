@@ -502,8 +502,26 @@ evaluation phase while the loser stays below VDD/2 throughout.
    * - capmatch
      - reads the extracted netlist, no simulation
      - 1.5
+   * - offset
+     - 128 decisions of ramps, one mismatch sample
+     - 12 a sample
+   * - vdiff
+     - seven delay runs and seven energy runs
+     - 45
+   * - vcm
+     - seven delay runs and seven energy runs at 250 MHz
+     - 49
+   * - feedthrough
+     - four decisions
+     - 7 to 10
+   * - kickback
+     - four decisions through 2 kOhm
+     - 6 to 8
 
 The times are wall-clock of ``signoff sim signoff/strongarm.toml BENCH
 --corner tt``, which includes about 1.5 s of extraction, on this 8-core machine
-on 2026-12-25. A whole sign-off run of strongarm-9t with its faults took about
-3 minutes.
+on 2026-12-25, the first six on the 9T latch with the first searched layout and
+the last five as the runs that added those benches reported them. The CI run of
+2026-12-25 took 612 s for the whole strongarm-9t run with its faults and 650 s
+for strongarm-11t, most of it the offset bench's 40 samples and the
+half-width fault's 40 more.
