@@ -125,6 +125,14 @@ def _ratios(text):
         raise argparse.ArgumentTypeError(f"ratios: {text!r} is not whole numbers with commas, as 1,2") from None
 
 
+def _device_arguments(command, width, fingers, default_fingers):
+    command.add_argument("--dev", "--device", dest="dev", default=prims.DEFAULT_DEVICE,
+                         help="the kit's device, sg13_lv_nmos or sg13_lv_pmos (nmos or pmos for short)")
+    command.add_argument("--w", type=float, required=True, help=f"{width}, um")
+    command.add_argument("--l", type=float, required=True, help="length, um")
+    command.add_argument("--nf", type=int, default=default_fingers, help=fingers)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="phalatch", description="Matched layout primitives and StrongARM latches "
                                   "for IHP SG13G2.")
@@ -135,11 +143,7 @@ def parser():
     for name, text in (("pair", "common-centroid differential pair"), ("xcouple", "cross-coupled pair"),
                        ("switch", "multi-finger switch")):
         command = kinds.add_parser(name, help=text)
-        command.add_argument("--dev", "--device", dest="dev", default=prims.DEFAULT_DEVICE,
-                             help="the kit's device, sg13_lv_nmos or sg13_lv_pmos (nmos or pmos for short)")
-        command.add_argument("--w", type=float, required=True, help="total width of each device, um")
-        command.add_argument("--l", type=float, required=True, help="length, um")
-        command.add_argument("--nf", type=int, default=2, help="fingers of each device")
+        _device_arguments(command, "total width of each device", "fingers of each device", 2)
         command.add_argument("--dummies", type=int, default=1 if name != "switch" else 0,
                              help="dummy devices at each end")
         if name != "switch":
@@ -152,11 +156,7 @@ def parser():
     for name, text in (("mirror", "current mirror, a reference and outputs in whole units"),
                        ("array", "rows and columns of one unit, a gate pin each")):
         command = kinds.add_parser(name, help=text)
-        command.add_argument("--dev", "--device", dest="dev", default=prims.DEFAULT_DEVICE,
-                             help="the kit's device, sg13_lv_nmos or sg13_lv_pmos (nmos or pmos for short)")
-        command.add_argument("--w", type=float, required=True, help="width of one unit, um")
-        command.add_argument("--l", type=float, required=True, help="length, um")
-        command.add_argument("--nf", type=int, default=1, help="fingers of one unit")
+        _device_arguments(command, "width of one unit", "fingers of one unit", 1)
         if name == "mirror":
             command.add_argument("--ratios", type=_ratios, default=(1, 1),
                                  help="units of the reference and of each output, as 1,2")
