@@ -7,13 +7,17 @@ PYTHON ?= python3
 VARIANT ?= 9t
 BUILD := build/strongarm_$(VARIANT)
 
+# simulations a sign-off run starts at once (signoff's -j). nproc answers OMP_NUM_THREADS where it is set,
+# so it is asked without it
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
 # Monte Carlo of the offset at tt
 MC_BENCH ?= offset
 MC_SAMPLES ?= 500
 MC_CORES ?= 4
 MC_OUT := build/mc/$(MC_BENCH)
 
-.PHONY: help setup all sizing layout extract prims check-geometry check-rules draw test signoff mc compare clean
+.PHONY: help setup all sizing layout extract prims check-geometry check-rules draw test signoff signoff-prims mc compare clean
 
 help:
 	@echo "make setup            install the package and its test tools"
@@ -23,10 +27,13 @@ help:
 	@echo "make extract          extract the latch (VARIANT=9t) into build/extracted/strongarm_<variant>.spice"
 	@echo "make prims            draw one instance of each primitive into build/prims/, and the sign-off cells into build/prim_cells/"
 	@echo "make check-geometry   guard ring and dummies of every layout CI builds, one line a finding"
+	@echo "                      (GEOMETRY_LAYOUTS=\"a.gds b.gds\" checks only those, each with its ring)"
 	@echo "make check-rules      our own LU.b and wide-metal spacing of the layouts CI builds, one line a finding"
 	@echo "make draw SEED=N COUNT=N  draw random primitive parameters, build each and run drc and lvs (a score, not in CI)"
 	@echo "make test             run the tests"
-	@echo "make signoff          build, then run signoff on the latch (only SIGNOFF PASS is signed off)"
+	@echo "make signoff          size and build the latch (VARIANT=9t), then run signoff on it with JOBS=$(JOBS)"
+	@echo "                      simulations at once; only SIGNOFF PASS is signed off"
+	@echo "make signoff-prims    draw the primitives' sign-off cells, then run signoff on them"
 	@echo "make mc               build, then $(MC_SAMPLES) mismatch samples of the offset at tt into $(MC_OUT)/, with its histogram"
 	@echo "make compare          the 9T's gains over the 11T from both sign-off reports, with plots and a table in doc/"
 	@echo "make clean            remove build/"
@@ -67,12 +74,19 @@ FINISHED_LAYOUTS := $(BLOCK_LAYOUTS) $(CELL_LAYOUTS) build/prims/ring.gds
 PART_LAYOUTS := build/prims/pair.gds build/prims/xcouple.gds build/prims/switch.gds
 LAYOUTS := $(FINISHED_LAYOUTS) $(PART_LAYOUTS)
 
-# No layout is built by these checks, so a missing one fails (make all and make layout VARIANT=11t build them)
+# No layout is built by these checks, so a missing one fails (make all and make layout VARIANT=11t build them).
+# GEOMETRY_LAYOUTS narrows the check to finished layouts of one's own, as the planted faults do
+GEOMETRY_LAYOUTS ?=
+
 check-geometry:
+ifeq ($(strip $(GEOMETRY_LAYOUTS)),)
 	@status=0; \
 	$(PYTHON) -m phalatch.checks.geometry $(FINISHED_LAYOUTS) || status=$$?; \
 	$(PYTHON) -m phalatch.checks.geometry --no-ring $(PART_LAYOUTS) || status=$$?; \
 	exit $$status
+else
+	@$(PYTHON) -m phalatch.checks.geometry $(GEOMETRY_LAYOUTS)
+endif
 
 check-rules:
 	@status=0; \
@@ -93,8 +107,12 @@ draw:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
-	signoff run signoff/strongarm.toml -D variant=$(VARIANT)
+# The [[rebuilt]] check compares the committed sizing table with a fresh search, so both are made here
+signoff: sizing layout
+	signoff run signoff/strongarm.toml -D variant=$(VARIANT) -j $(JOBS)
+
+signoff-prims: prims
+	signoff run signoff/prims.toml -j $(JOBS)
 
 # A missed offset row still gets its summary and histogram, and the target then fails with signoff's status
 mc: layout

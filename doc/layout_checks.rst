@@ -130,7 +130,13 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 Two faults of ``signoff/strongarm.toml`` plant what the check must find,
-each a patch of the latch's generator in ``tests/faults/``.
+each a patch of the latch's generator in ``tests/faults/``. A sign-off run
+builds only the latch of its own variant, so each fault checks that latch
+alone with ``make check-geometry GEOMETRY_LAYOUTS=build/strongarm_$variant/strongarm.gds``.
+Without ``GEOMETRY_LAYOUTS`` the target checks every layout that CI builds
+and fails on any that is missing. ``tests/test_geometry_faults.py`` runs each
+fault's command on a copy of the project with only the patched 9T latch
+built.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +149,11 @@ each a patch of the latch's generator in ``tests/faults/``.
      - the ring is left out. Its lower side keeps its Metal1 under the VSS
        track, and a 1 um substrate tap stays where the VSS label was, so the
        bodies stay tied
-     - ``make check-geometry``, "no closed guard ring"
+     - the geometry check, "no closed guard ring"
    * - no_dummies
      - the outer dummies and the axis dummy of every mirrored pair are left
        out, and their tie wiring stays on the body net
-     - ``make check-geometry``, "no dummy"
+     - the geometry check, "no dummy"
 
 Each patched latch, 9T and 11T, passed DRC and LVS in a run of ``signoff run
 signoff/strongarm.toml --only drc,lvs`` on a patched copy (2026-12-25), so

@@ -17,6 +17,9 @@ PIN_OFFSETS = {
 SYMBOLS = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym"}
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
+# the project's rc file, which sources the kit's and adds our own schematics
+RCFILE = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
+
 
 class NetlistError(RuntimeError):
     pass
@@ -52,11 +55,12 @@ def write(path, ports, table, generator):
 
 
 def netlist(schematic, output, kit=None):
-    """Netlist a schematic as a subcircuit with xschem and the kit's xschemrc."""
+    """Netlist a schematic as a subcircuit with xschem and the project's xschemrc."""
     kit = kit or kit_module.load()
-    rcfile = Path(kit.root) / "libs.tech" / "xschem" / "xschemrc"
     if shutil.which("xschem") is None:
         raise NetlistError("xschem is not on PATH")
+    if not RCFILE.is_file():
+        raise NetlistError(f"the project's xschemrc is missing: {RCFILE}")
     output = Path(output).resolve()
     output.parent.mkdir(parents=True, exist_ok=True)
     home = tempfile.mkdtemp(prefix="phalatch-xschem-")
@@ -65,7 +69,7 @@ def netlist(schematic, output, kit=None):
         os.makedirs(os.path.join(home, ".xschem"))
         env = kit.env()
         env["HOME"] = home
-        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE),
                    "--tcl", "set top_is_subckt 1; set undo_type memory",
                    "-o", str(output.parent), "-N", output.name, str(Path(schematic).resolve())]
         result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)

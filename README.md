@@ -4,21 +4,43 @@ phalatch draws matched devices for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, xschem, ngspice and the `signoff` command. Every process we start gets `PDK=ihp-sg13g2`, whatever the shell has.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, xschem, ngspice and the `signoff` command. Every process we start gets `PDK=ihp-sg13g2`, whatever the shell has. A fresh clone is set up, put through the sign-off and tested with three commands, in this order:
 
 ```
-make sizing      # the phase search, into build/sizing/
-make signoff     # build the 9T latch and run the sign-off on it (VARIANT=11t for the 11T)
+make setup       # pip install -e .[test]: the package, pytest, matplotlib and docutils from PyPI
+make signoff     # size and draw the 9T latch, then run signoff on it (VARIANT=11t for the 11T)
 make test        # the tests
-make mc          # 500 mismatch samples of the offset at tt, with a histogram
-make compare     # the 9T's gains over the 11T from both sign-off runs, into doc/
+```
+
+| Command | Needs | Time on 8 cores | Time on 2 cores |
+|---|---|---|---|
+| `make setup` | pip and PyPI | under a minute | under a minute |
+| `make signoff` | `make setup` | about 12 minutes | about 18 minutes |
+| `make test` | `make setup` | about 4 minutes | not measured |
+
+`make signoff` runs the phase search into `build/sizing/`, draws the latch into `build/strongarm_9t/` and runs `signoff run signoff/strongarm.toml` on it, with DRC, LVS, RC extraction, every bench at the seven locked corners and the planted faults. `JOBS` sets how many simulations the sign-off starts at once (signoff's `-j`) and defaults to the machine's cores, as in `make signoff JOBS=2`. `make signoff-prims` does the same for the primitives' sign-off cells. The 2-core time is a fresh clone's `make signoff JOBS=2` held to two cores with `taskset` (1064 s, 2026-12-25). The 8-core times are those of `.ci/run` on a clean clone (the sign-off of the 9T latch, with its sizing and layout, and `make test`).
+
+`signoff` is the project's sign-off tool, and the project cannot be signed off without it. It runs DRC, LVS and RC extraction and simulates the benches on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that the block is not signed off yet: everything that failed is listed in `signoff/pending`, which holds every figure not met and every part not built yet. `SIGNOFF FAIL` means something failed that is not listed.
+
+Other targets (plain `make` lists them all):
+
+```
+make mc              # 500 mismatch samples of the offset at tt, with a histogram
+make compare         # the 9T's gains over the 11T from both sign-off runs, into doc/
+make all             # every layout and netlist, the primitives included
 make check-geometry  # guard ring and dummies of every layout CI builds
 make check-rules     # our own LU.b and wide-metal spacing on the same layouts
 ```
 
-`make setup` installs the package with pytest, matplotlib (the Monte Carlo histogram and the comparison plots) and docutils (a check of the generated tables) from PyPI (`pip install -e .[test]`), and plain `make` lists the other targets.
+## Schematics
 
-`signoff` is the project's sign-off tool, and the project cannot be signed off without it. It runs DRC, LVS and RC extraction and simulates the benches on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not met and every part not built yet.
+The latch schematics are written from the sizing table into `xschem/strongarm_9t.sch` and `xschem/strongarm_11t.sch`. `xschem/xschemrc` sources the kit's rc file with `PDK=ihp-sg13g2` and adds our own folder, so from the project's root
+
+```
+xschem --rcfile xschem/xschemrc xschem/strongarm_9t.sch
+```
+
+opens a schematic, and `cd xschem && xschem strongarm_9t.sch` does the same, since xschem reads the `xschemrc` of the folder it starts in. Netlists go to `build/xschem/`. xschem wants an `.xschem` folder in HOME (`mkdir -p ~/.xschem`).
 
 ## Use
 
@@ -68,7 +90,7 @@ Drain and source columns drop on Metal1 to Metal2 tracks under the row, and the 
 
 ## Layout checks
 
-Extraction sees neither a guard ring nor a dummy, so a latch without them would pass DRC, LVS and every bench. `make check-geometry` reads every layout CI builds and prints one line for each finding with its place in um: the ring must be a closed loop of tap diffusion with contacts and Metal1 all round and hold every gate, every matched row must end in a dummy on both sides, and a mirrored pair must have its axis dummy. `make check-rules` runs our own measurement of the kit's LU.b and wide-metal spacing rules (`rules/`), which the kit's deck, and so the sign-off's DRC, does not fully check. Both are described in `doc/layout_checks.rst`, and both run in CI, where a finding fails the job. The planted faults no_guard_ring and no_dummies of `signoff/strongarm.toml` leave the ring or the dummies out of the latch. Both patched latches, 9T and 11T, pass DRC and LVS (runs of `signoff run --only drc,lvs` on patched copies), and the sign-off counts each as caught only when `make check-geometry` fails on it with its finding.
+Extraction sees neither a guard ring nor a dummy, so a latch without them would pass DRC, LVS and every bench. `make check-geometry` reads every layout CI builds and prints one line for each finding with its place in um: the ring must be a closed loop of tap diffusion with contacts and Metal1 all round and hold every gate, every matched row must end in a dummy on both sides, and a mirrored pair must have its axis dummy. `make check-rules` runs our own measurement of the kit's LU.b and wide-metal spacing rules (`rules/`), which the kit's deck, and so the sign-off's DRC, does not fully check. Both are described in `doc/layout_checks.rst`, and both run in CI, where a finding fails the job. The planted faults no_guard_ring and no_dummies of `signoff/strongarm.toml` leave the ring or the dummies out of the latch. Both patched latches, 9T and 11T, pass DRC and LVS (runs of `signoff run --only drc,lvs` on patched copies), and the sign-off counts each as caught only when the geometry check, run on that latch alone (`make check-geometry GEOMETRY_LAYOUTS=...`), fails on it with its finding.
 
 ## Sizing
 
@@ -93,7 +115,7 @@ The decks in `benches/` are plain ngspice decks that `signoff` runs on the extra
 
 ## Status
 
-Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`), and both are signed off by `signoff run signoff/strongarm.toml -D variant=9t` and `-D variant=11t`. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma over 40 samples (4.40 and 3.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1253 ps and the 11T 966 ps at ss_cold, against 700 ps), energy (220 and 216 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) passes. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as their INP half and that half's mirror image, with the sizes of the phase search (`doc/strongarm.rst`). Neither is signed off yet: `make signoff` (`signoff run signoff/strongarm.toml -D variant=9t`) and `make signoff VARIANT=11t` both end in SIGNOFF OPEN. In the runs of 2026-12-25 both are clean in DRC and LVS after RC extraction, their systematic offset lies within 0.13 mV at every corner, offset sigma over 40 samples (4.40 and 3.03 mV) and mean, leakage and area are met, and the 11T decides right at every corner. Delay (the 9T 1253 ps and the 11T 966 ps at ss_cold, against 700 ps), energy (220 and 216 fJ at ff_hot, against 120 fJ) and the 9T's decisions at ss_cold are not met, and `signoff/pending` lists them with their figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) ends in SIGNOFF PASS, so the primitives are signed off. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
 
 `signoff run signoff/prims.toml` signs off each primitive on its own in its guard ring: the six ADB pairs, the statement's command lines, the mirror, the array, the transmission gate, the switches and a fixed sweep to the edges of the parameter ranges. `make draw SEED=N COUNT=N` draws random parameters, builds each draw and runs DRC and LVS on it, and prints the survivors. It is a score we run with a new seed now and then, not part of CI.
 
