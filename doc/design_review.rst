@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan for the phalatch latches was reviewed once, and the review made ten
-findings (R1 to R10), and a review of its floorplan change made four more (R11
-to R14). The tables below give each finding with its fix and the test or
+findings (R1 to R10), a review of its floorplan change made four more (R11
+to R14), and a sizing study made R15 to R22, of which four are tabled here. The tables below give each finding with its fix and the test or
 sign-off run that covers it in the repository today.
 
 Where a test or run does not exist yet, the table says so and names the row of
@@ -312,6 +312,65 @@ change by reading made findings R11 to R14. The case itself is I9.
        ``doc/strongarm.rst``. The ABBA command line of the statement is the
        ``cmd_pair`` cell of ``signoff/prims.toml``, clean in DRC and LVS in a
        run of 2026-12-25, beside the ABAB, AB and DABBAD cells of the sweep.
+
+Sizing study
+------------
+
+A sizing study of the 9T latch made further findings, of which R16, R17, R18
+and R22 bind the sizing, the floorplan and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 31 33
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - At an offset sigma of 5 mV or less no sizing met 120 fJ at ff_hot while
+       deciding right at ss_cold. About 124 fJ of the extracted latch's
+       220 fJ is capacitance and the rest is current while A stalls near
+       mid-rail.
+     - The sizing closes energy, delay and offset together and records each
+       attempt. The energy row stays listed with its best figure after three
+       recorded attempts.
+     - ``phalatch.characterise.energy_split`` splits the bench's energy by
+       branch (``tests/test_energy_split.py``: the parts add up to the total
+       within 2%, a load charged from VDD gives C VDD^2). On the present 9T at
+       ff_hot T1 and T2 draw 106.7 fJ of 219.7 fJ (run of 2026-12-25, section
+       "Energy by branch" of ``doc/strongarm.rst``). Two attempts are
+       recorded; the third is not made, and ``strongarm-9t:spec:energy``
+       stays in ``signoff/pending``.
+   * - R17
+     - Each A net ran the full cell height, 12.0 fF of wiring, about 465 ps of
+       the 1251 ps at ss_cold.
+     - A compact floorplan whose A nets keep within 4 fF of wiring, B within
+       1.5 fF, tail within 3 fF and each output within 2 fF.
+     - The ``wiring`` bench (``phalatch.checks.wiring``) in both variant runs,
+       with the budget as rows of the project's own (``wiring_a``,
+       ``wiring_b``, ``wiring_tail``, ``wiring_out``); its tests hold a net
+       just past its budget and compare a 100 um Metal2 wire with a hand
+       figure from the kit's extraction rules within 10%. The compact
+       floorplan is not drawn (``phalatch:layout:compact_9t``), and every
+       budget row is listed with its figure.
+   * - R18
+     - The search took pre-layout device capacitances, some 4.5 fF more on
+       each A node than extraction, and a loop stopping on per-net totals
+       would pass on the wrong devices.
+     - The search models the devices as extraction does and keeps each
+       coupling; the loop ends when its delay at ss_cold and energy at ff_hot
+       agree with the benches within 5%.
+     - Not built. ``phalatch:sizing:extracted_wiring`` keeps it open.
+   * - R22
+     - A reset memory of 0.7 mV with 0.35 mV of systematic offset turns a
+       -1 mV decision after a +1 mV one wrong.
+     - The memory aim is 0.1 mV at the input at every corner, and the reset is
+       judged from a full swing.
+     - The decide bench prints ``reset_residual_mv`` after a +50 mV decision
+       at every corner of both variant runs, and the search's memory aim is
+       0.1 mV (``MEMORY_AIM``). The sizing model's residual misses the bench's
+       (``phalatch:miss:sizing_reset_residual``).
 
 Second review
 -------------

@@ -201,6 +201,53 @@ twist itself. ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and
 ``a_n`` over the VSS plate of the NMOS pair, and both plates are at AC ground.
 CLK to A differs by 0.003 fF and tail to A by 0.007 fF.
 
+Wiring of each net
+~~~~~~~~~~~~~~~~~~
+
+The ``wiring`` bench (``python3 -m phalatch.checks.wiring``) reads the
+extracted netlist and prints, for a_p, a_n, b_p, b_n, tail, OUTP, OUTN, CLK,
+INP and INN, the wiring capacitance (every extracted capacitor between the net
+and any other, supplies included), the device capacitance on the net and their
+sum, with the three largest couplings. The device part takes the kit sweeps at
+tt (gate ``cgg_mid``, NMOS drain and source ``cdd_on``, PMOS ``cdd_off``) times
+each extracted device's width, counting each finger's diffusion. The budget
+of the floorplan is held by rows of our own, ``wiring_a`` (4 fF),
+``wiring_tail`` (3 fF) and ``wiring_out`` (2 fF) for both variants and
+``wiring_b`` (1.5 fF) for the 9T. The 11T's B budget is set from its own
+floorplan. These rows never stand in for a row of the specification.
+
+.. list-table:: Wiring of the present floorplans, fF (``signoff sim signoff/strongarm.toml wiring`` of 2026-12-25)
+   :header-rows: 1
+
+   * - Net
+     - Budget
+     - 9T
+     - 11T
+   * - a_p, a_n
+     - 4
+     - 12.00
+     - 11.18
+   * - b_p, b_n
+     - 1.5 (9T)
+     - 5.26
+     - 6.96
+   * - tail
+     - 3
+     - 7.49
+     - 8.68
+   * - OUTP, OUTN
+     - 2
+     - 2.89
+     - 4.08
+
+On the 9T the largest couplings of a_p are to VDD (3.9 fF), b_p (2.3 fF) and VSS
+(2.3 fF). The table was checked once against a hand figure. A Metal2 wire
+100 um long and 0.5 um wide over substrate (``tests/cases/wiring/m2_wire.py``)
+should carry 100 x (18.18 aF/um2 x 0.5 um + 2 x 34.8 aF/um) = 7.87 fF with the
+Metal2 area and fringe capacitance of the kit's Magic extraction rules, and the
+table reports 7.90 fF after ``signoff extract``. The test holds the two within
+10%.
+
 Sizing
 ------
 
@@ -379,6 +426,82 @@ whatever its delay, is 215 fJ for the 11T and 230 fJ for the 9T in the model,
 against 234 and 240 fJ for the sizes of attempt 1. Neither is near 120 fJ, so
 no size in the candidate set meets the energy row. Attempt 3, a layout with
 less wiring on A and a new search, is not made yet.
+
+Energy by branch
+~~~~~~~~~~~~~~~~
+
+``python3 -m phalatch.characterise.energy_split NETLIST --corner ff_hot`` runs
+the energy bench (``benches/energy_split.sp``, the stimulus of ``energy.sp``) on
+a copy of the extracted netlist in which every terminal on a VDD node reaches it
+through a zero-volt source of its own. Each current is integrated over the
+periods that ``energy_fj`` counts and grouped by the device's role, found from
+its connections. The 10 fF loads have their own sources, and their charge is
+taken out of the inverters' part. The parts must add up to ``energy_fj`` within
+2%, and a device on VDD of no known role fails the run.
+
+.. list-table:: Energy per decision of the present 9T by branch, fJ (runs of 2026-12-25 on its extracted netlist)
+   :header-rows: 1
+
+   * - Part
+     - ff_hot
+     - tt
+   * - T1 and T2
+     - 106.7
+     - 52.7
+   * - CT1 and CT2
+     - 68.5
+     - 52.7
+   * - inverter PMOS, less the load
+     - 27.1
+     - 11.5
+   * - 10 fF loads
+     - 17.4
+     - 14.3
+   * - wiring and dummies
+     - 0.0
+     - 0.0
+   * - sum, equal to ``energy_fj``
+     - 219.7
+     - 131.3
+
+The capacitive count of the plan's budget (A 71 fJ, outputs 25, B 20, tail 8,
+124 fJ at 1.32 V) agrees with the same count on the extracted latch, in which
+each net's capacitance (from a 1 MHz AC run with the switching nets at VDD/2)
+is charged by the swing it makes in the bench: A 66.6 fJ, outputs 25.9, B 14.2,
+tail 11.2, 117.8 fJ in all at ff_hot. The chargers' 68.5 fJ is the losing A node
+and B and tail refilled. The remaining 102 fJ is current, most of it through T1
+and T2 while A stalls near mid-rail (the winner's dip of about 0.68 V accounts
+for some 23 fJ of their 107 fJ), and about 19 fJ of short-circuit current in the
+inverters. So the stall of A, not the wiring, is the largest part, and the next
+attempts aim there (T1 and T2 against T3 and T4, the inverters' switching
+threshold). A capacitor from VDD to a switching net returns its charge within
+the period, so the wiring part is near zero by construction and its cost shows
+in the device that recharges the other net.
+
+Compact floorplan trial
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A first try at the compact 9T floorplan was drawn and extracted but not
+adopted, and no sign-off run was made on it. Its rows from the bottom up were
+T7 upside down (tail track above it, CLK below), IN1 with T3 and T4 upside down
+and IN2, the input pair, IP1 with T1 and T2 and IP2, and CT1 and CT2 by the axis
+under the n-well tie. B and the gate pins of T3 and T4 then share one channel
+with T5's tracks, and CLK climbed the axis on Metal4 over both crossings. With
+the searched sizes (T7 in eight fingers) it was 13.42 um by 21.79 um
+(292.4 um2), clean in DRC and LVS, and its extracted wiring was 9.86 fF on a_p,
+4.74 fF on B, 10.5 fF on tail and 1.86 fF on each output. Quick runs of the
+project's decks on that netlist (``phalatch.benches``, not a sign-off) gave
+207.7 fJ at ff_hot, a delay of 1389 ps at +1 mV and 1086 ps at -1 mV at
+ss_cold, 33 of 34 decisions wrong at ss_cold and a trip point of +0.50 mV at
+tt. With T3 and T4 upside down the two crossings are no longer drawn alike, so
+the twist no longer balances A against A', and a VSS spine 0.7 um from one
+crossing's Metal3 leg alone added 0.09 fF between a_p and VSS. Spines kept
+1.3 um from the axis brought the trip point to -0.34 mV at tt, but it stayed at
+-0.53 mV at ss_hot and -0.70 mV at ff_hot, past the 0.5 mV row, and the router
+could no longer reach every track once the devices grew to the sizes of R17. Most of A's wiring is local to the
+devices (A to VDD 3.5 fF and A to B 1.85 fF are the drain strips beside their
+sources and tracks), so shorter spines alone bring little. The trial is
+recorded here so that the next one starts from these figures.
 
 The tail fault
 ~~~~~~~~~~~~~~

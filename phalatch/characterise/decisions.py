@@ -159,25 +159,45 @@ def decide_lines(path, expected: int) -> list:
     ]
 
 
-def energy_lines(path, expected: int, skip: int) -> list:
+@dataclass(frozen=True)
+class EnergyWindow:
+    judged: list
+    start: float
+    stop: float
+    counted: int
+    supply_v: float
+
+
+def check_skip(expected: int, skip: int):
     if not 1 <= skip < expected:
         raise WaveformError(f"skip {skip} decisions of {expected}: at least one must be skipped and one counted")
-    waves = waveforms.read(path, ENERGY)
+
+
+def energy_window(waves: waveforms.Waveforms, expected: int, skip: int) -> EnergyWindow:
+    """The decisions and the whole clock periods that energy_fj counts, with the mean supply over them."""
+    check_skip(expected, skip)
     judged = decisions(waves, expected)
 
     # Whole clock periods, from the CLK fall that ends the last skipped decision
     start, stop = judged[skip - 1].phase.fall, judged[-1].phase.fall
-    counted = expected - skip
-    charge_c = -waveforms.integral(waves.time, waves["i(vvdd)"], start, stop)
     supply_v = waveforms.integral(waves.time, waves["v(vdd)"], start, stop) / (stop - start)
-    energy_fj = charge_c * supply_v / counted * 1e15
+    return EnergyWindow(judged, start, stop, expected - skip, supply_v)
 
-    lines = [decision.describe() for decision in judged]
-    lines.append(f"charge from VDD {charge_c * 1e15:.3f} fC over {counted} decisions from {start * 1e9:.3f} ns "
-                 f"to {stop * 1e9:.3f} ns at {supply_v:.4f} V, {energy_fj:.4f} fJ per decision")
-    wrong = [decision for decision in judged if not decision.right]
+
+def energy_lines(path, expected: int, skip: int) -> list:
+    check_skip(expected, skip)
+    waves = waveforms.read(path, ENERGY)
+    window = energy_window(waves, expected, skip)
+    charge_c = -waveforms.integral(waves.time, waves["i(vvdd)"], window.start, window.stop)
+    energy_fj = charge_c * window.supply_v / window.counted * 1e15
+
+    lines = [decision.describe() for decision in window.judged]
+    lines.append(f"charge from VDD {charge_c * 1e15:.3f} fC over {window.counted} decisions "
+                 f"from {window.start * 1e9:.3f} ns to {window.stop * 1e9:.3f} ns at {window.supply_v:.4f} V, "
+                 f"{energy_fj:.4f} fJ per decision")
+    wrong = [decision for decision in window.judged if not decision.right]
     if wrong:
-        return [*lines, f"no energy_fj, since {len(wrong)} of {len(judged)} decisions are wrong"]
+        return [*lines, f"no energy_fj, since {len(wrong)} of {len(window.judged)} decisions are wrong"]
     return [*lines, f"energy_fj = {energy_fj:.4f}"]
 
 

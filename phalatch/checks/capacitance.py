@@ -67,6 +67,7 @@ class Netlist:
     cell: str
     nets: frozenset
     couplings: dict
+    body: tuple = ()        # the subcircuit's cards as (line number, fields)
 
 
 @dataclass(frozen=True)
@@ -223,7 +224,7 @@ def read_netlist(path, cell: str | None = None, mirror_map: Mirror = LATCH) -> N
     absent = [net for twin in mirror_map.twins for net in twin if net not in nets]
     if absent:
         raise CapacitanceError(f"subcircuit {cell} in {path} has no net {', '.join(absent)}")
-    return Netlist(path, cell, frozenset(nets), couplings)
+    return Netlist(path, cell, frozenset(nets), couplings, tuple(body))
 
 
 def mirror(key: frozenset, mirror_map: Mirror = LATCH) -> frozenset:

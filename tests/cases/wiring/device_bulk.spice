@@ -1,0 +1,14 @@
+* the transistor on line 3 has its bulk on tail
+.subckt strongarm CLK INP INN OUTP OUTN VDD VSS
+X0 b_p a_p VSS tail sg13_lv_nmos w=1u l=0.13u pre_layout=0
+Cw0 a_p VSS 1.0f
+Cw1 a_n VSS 1.0f
+Cw2 b_p VSS 1.0f
+Cw3 b_n VSS 1.0f
+Cw4 tail VSS 1.0f
+Cw5 OUTP VSS 1.0f
+Cw6 OUTN VSS 1.0f
+Cw7 CLK VSS 1.0f
+Cw8 INP VSS 1.0f
+Cw9 INN VSS 1.0f
+.ends strongarm

@@ -112,6 +112,9 @@ The decks in `benches/` are plain ngspice decks that `signoff` runs on the extra
 | `vcm.sp` | `edp_vcm<v>_fj_ps` at 1 mV from 0.4 to 1.0 V common mode (energy at 250 MHz) |
 | `feedthrough.sp` | `feedthrough_mv`, A and A' beyond the rails at the clock edges |
 | `kickback.sp` | `kickback_mv`, the inputs' disturbance through 2 kOhm |
+| `energy_split.sp` | the energy bench's stimulus with its branch currents, for `python3 -m phalatch.characterise.energy_split NETLIST --corner ff_hot`, which splits `energy_fj` by branch |
+
+The sign-off also runs two checks of our own on the extracted netlist: `capmatch` (`phalatch.checks.capacitance`) compares every mirrored net's wiring with its twin's, and `wiring` (`phalatch.checks.wiring`) prints each internal net's wiring, device and total capacitance with its largest couplings, held against the floorplan's wiring budget by rows of our own.
 
 ## Status
 
