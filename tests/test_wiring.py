@@ -207,7 +207,7 @@ def test_module_runs():
     assert "garbled.spice:4" in result.stderr and result.stdout == ""
 
 
-# A wire by hand
+# Metal2 wire against the kit's extraction rules
 # Metal2 over substrate in the kit's Magic rules, /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
 # (units microns): "defaultareacap allm2 metal2 18.180" aF/um2 and "defaultperimeter allm2 metal2 34.798" aF/um.
 METAL2_AREA_AF_UM2 = 18.180
