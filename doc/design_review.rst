@@ -339,9 +339,10 @@ and R22 bind the sizing, the floorplan and the benches.
        branch (``tests/test_energy_split.py``: the parts add up to the total
        within 2%, a load charged from VDD gives C VDD^2). On the present 9T at
        ff_hot T1 and T2 draw 106.7 fJ of 219.7 fJ (run of 2026-12-25, section
-       "Energy by branch" of ``doc/strongarm.rst``). Two attempts are
-       recorded; the third is not made, and ``strongarm-9t:spec:energy``
-       stays in ``signoff/pending``.
+       "Energy by branch" of ``doc/strongarm.rst``). Three attempts are
+       recorded in "Sizing attempts" there, the third with a sign-off run
+       (263 fJ at ff_hot), and ``strongarm-9t:spec:energy`` stays in
+       ``signoff/pending``.
    * - R17
      - Each A net ran the full cell height, 12.0 fF of wiring, about 465 ps of
        the 1251 ps at ss_cold.

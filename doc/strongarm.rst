@@ -424,8 +424,124 @@ Attempt 2 was made on the model alone, not in a run: the least energy at
 ff_hot that any candidate reaches under the offset, memory and stall aims,
 whatever its delay, is 215 fJ for the 11T and 230 fJ for the 9T in the model,
 against 234 and 240 fJ for the sizes of attempt 1. Neither is near 120 fJ, so
-no size in the candidate set meets the energy row. Attempt 3, a layout with
-less wiring on A and a new search, is not made yet.
+no size in the candidate set meets the energy row.
+
+Attempt 3 widened the 9T's candidate set toward larger latch devices (input
+pair to 8 um at L = 0.3 um, T3 and T4 to 5 um, T1 and T2 to 3 um, T7 to 8 um)
+and let the stall sit 10% of VDD under the inverters' threshold. The search
+chose T5 and T6 8/0.3 um, T3 and T4 5/0.2 um, T1 and T2 3/0.13 um, CT1 and CT2
+2 um, T7 8/0.13 um and inverters of 1.0 um (PMOS) and 0.5 um (NMOS), drawn in
+the present floorplan at 293.6 um2. A strongarm-9t sign-off run of
+2026-12-25 on those sizes (a work tree, not committed) gave 920.6 ps at
+ss_cold and 663 ps at ss_hot, every decision right at all seven corners,
+263.4 fJ at ff_hot (98 fJ at ss_cold), a trip point within 0.26 mV, and 12.9 fF
+of wiring on A, 5.9 fF on B, 8.5 fF on tail and 3.7 fF on each output. Its
+offset sigma over 40 samples was 5.54 mV against the 5 mV row, which the
+present sizes meet, so the sizes were not adopted. The model put its sigma at
+4.0 mV, its delay at ss_cold at 858 ps and its energy at ff_hot at 260 fJ.
+
+Neighbours of attempt 3 were then tried by hand on the extracted latch, each
+drawn by ``make layout``, extracted by ``make extract`` and run with the
+project's decks through ``phalatch.benches``. Offset comes from ``signoff sim
+signoff/strongarm.toml offset --corner tt --samples 40``. None of these is a
+sign-off run.
+
+.. list-table:: Trials near attempt 3 (runs of 2026-12-25); T1 and T2 3/0.13 um, T7 8/0.13 um throughout
+   :header-rows: 1
+
+   * - T5, T6
+     - T3, T4
+     - CT
+     - Inverter P / N
+     - Delay ss_cold, ps
+     - Wrong at ss_cold
+     - ff_hot, fJ
+     - Offset sigma, mV
+   * - 8/0.3
+     - 5/0.3
+     - 1
+     - 1.0 / 0.5
+     - 875 / 898
+     - 17 (A not reset, 3.5 mV left)
+     - 310
+     - not run
+   * - 8/0.3
+     - 5/0.3
+     - 2
+     - 1.0 / 0.5
+     - 895 / 891
+     - 0 (0 at all seven corners)
+     - 310
+     - not run
+   * - 8/0.5
+     - 5/0.2
+     - 2
+     - 0.5 / 1.0
+     - 1062 / 1055
+     - 33
+     - 276
+     - not run, 310.5 um2
+   * - 8/0.3
+     - 5/0.2
+     - 2
+     - 0.5 / 1.0
+     - 1017 / 1006
+     - 1
+     - 253
+     - not run
+   * - 6/0.5
+     - 5/0.3
+     - 2
+     - 1.0 / 0.5
+     - 937 / 944
+     - 0
+     - 318
+     - void, 15 of 40 samples glitch
+   * - 6/0.5
+     - 5/0.3
+     - 2
+     - 0.5 / 1.0
+     - 1053 / 1060
+     - 33
+     - 300
+     - 4.42
+   * - 8/0.3
+     - 5/0.3
+     - 2
+     - 0.5 / 1.0
+     - 1003 / 999
+     - 1
+     - 295
+     - 4.34
+   * - 8/0.3
+     - 5/0.3
+     - 2
+     - 1.0 / 1.0
+     - 903 / 899
+     - 0
+     - 322
+     - void, 1 of 40 samples glitches
+   * - 8/0.3
+     - 5/0.3
+     - 2
+     - 0.5 / 0.5
+     - 994 / 990
+     - 1
+     - 289
+     - 4.35
+
+Four things follow. The 1 um charger of R17 does not reset A at ss_cold, so
+its 2 um stays. The decisions row at ss_cold needs the delay there under about
+970 ps, and every trial that gets there either uses an output PMOS of 1 um,
+whose higher threshold lets the losing output rise past VDD/2 near the trip
+point (the glitch of R15, which voids the offset bench), or T3 and T4 at
+L = 0.2 um, which costs offset. The model estimates delay within 3 to 7% and
+energy within 1 to 6% of the extracted latch here, but it puts attempt 3's
+offset 28% low and ranks T3 and T4 at 0.2 um as faster than at 0.3 um, where
+the benches give the opposite (921 against 895 ps). Every trial faster than the
+present sizes costs 250 to 320 fJ at ff_hot. The next attempt needs an offset
+model that holds T1 and T2 to their measured share, the layout's area in the
+search, and a glitch margin judged at the trip point rather than at 1 mV.
 
 Energy by branch
 ~~~~~~~~~~~~~~~~

@@ -9,6 +9,7 @@ from phalatch import devices, kit, sizing
 from phalatch.blocks import schematic, strongarm
 from phalatch.blocks.router import Router, RoutingError, route_mirrored
 from phalatch.prims import geometry, mirrored
+from phalatch.prims.base import um
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -212,4 +213,6 @@ def test_half_width_input_is_drawn_as_the_table_reads(tmp_path):
             for child in instance.cell.each_inst():
                 if child.cell.name.startswith("nmos_w"):
                     heights[child.cell.name] = child.cell.dbbox().height()
-    assert any("w3u_" in name for name in heights) and any("w6u_" in name for name in heights)
+    full = sizing.by_name(sizing.table("9t"))["T6"].w
+    half_name, full_name = f"w{um(full / 2)}_", f"w{um(full)}_"
+    assert any(half_name in name for name in heights) and any(full_name in name for name in heights)
