@@ -440,9 +440,9 @@ offset sigma over 40 samples was 5.54 mV against the 5 mV row, which the
 present sizes meet, so the sizes were not adopted. The model put its sigma at
 4.0 mV, its delay at ss_cold at 858 ps and its energy at ff_hot at 260 fJ.
 
-Neighbours of attempt 3 were then tried by hand on the extracted latch, each
-drawn by ``make layout``, extracted by ``make extract`` and run with the
-project's decks through ``phalatch.benches``. Offset comes from ``signoff sim
+Neighbours of attempt 3 were then chosen outside the search and run on the
+extracted latch, each drawn by ``make layout``, extracted by ``make extract``
+and run with the project's decks through ``phalatch.benches``. Offset comes from ``signoff sim
 signoff/strongarm.toml offset --corner tt --samples 40``. None of these is a
 sign-off run.
 
