@@ -21,7 +21,7 @@ from phalatch import kit as kits
 from phalatch import spice
 from phalatch.characterise import decisions, waveforms
 from phalatch.characterise.waveforms import WaveformError
-from phalatch.checks.capacitance import card_nodes, net_of, parse_value
+from phalatch.checks.capacitance import CapacitanceError, card_nodes, card_spans, net_of, parse_value
 from phalatch.errors import ToolError
 from phalatch.sizing.sweeps import CORNERS
 
@@ -129,22 +129,10 @@ class Rewrite:
 
 def cards(lines):
     """Each card as (first line index, last line index, fields), '+' lines joined to the card above."""
-    card, first, last = [], 0, 0
-    for index, line in enumerate(lines):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not card:
-                raise SplitError(f"line {index + 1}: continuation with no card above it")
-            card.extend(stripped[1:].split())
-            last = index
-            continue
-        if card:
-            yield first, last, card
-        card, first, last = stripped.split(), index, index
-    if card:
-        yield first, last, card
+    try:
+        yield from card_spans(lines)
+    except CapacitanceError as error:
+        raise SplitError(str(error)) from None
 
 
 def element_of(fields, line: int) -> Element:

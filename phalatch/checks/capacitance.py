@@ -126,23 +126,30 @@ def net_of(node: str, mirror_map: Mirror = LATCH) -> str:
     return mirror_map.canonical.get(net.lower(), net)
 
 
-def cards(text: str):
-    """Yield (line number, fields) of each card, with '+' lines joined to the card above."""
-    card, start = [], 0
-    for number, line in enumerate(text.splitlines(), start=1):
+def card_spans(lines):
+    """Yield (first line index, last line index, fields) of each card, with '+' lines joined to the card above."""
+    card, first, last = [], 0, 0
+    for index, line in enumerate(lines):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
             if not card:
-                raise CapacitanceError(f"line {number}: continuation with no card above it")
+                raise CapacitanceError(f"line {index + 1}: continuation with no card above it")
             card.extend(stripped[1:].split())
+            last = index
             continue
         if card:
-            yield start, card
-        card, start = stripped.split(), number
+            yield first, last, card
+        card, first, last = stripped.split(), index, index
     if card:
-        yield start, card
+        yield first, last, card
+
+
+def cards(text: str):
+    """Yield (line number, fields) of each card, with '+' lines joined to the card above."""
+    for first, _, card in card_spans(text.splitlines()):
+        yield first + 1, card
 
 
 def card_nodes(fields: list[str]) -> list[str]:
