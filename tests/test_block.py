@@ -70,7 +70,7 @@ def test_every_port_is_labelled_in_the_top_cell(latch):
     layout.read(str(latch.gds))
     top = layout.cell(strongarm.CELL)
     labels = set()
-    for metal in ("Metal1", "Metal2", "Metal3"):
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         number, datatype = kit.load().layer(metal + ".text")
         for shape in top.each_shape(layout.layer(number, datatype)):
             labels.add(shape.text_string)
@@ -188,7 +188,8 @@ def assert_mirror_image(gds):
     top = layout.top_cell()
     span = mirrored.CROSS_X + mirrored.TRACK_END
     crossings = kdb.Region(kdb.DBox(-span, -1000, span, 1000).to_itype(layout.dbu))
-    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell"]:
+    for name in ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "pSD",
+                 "NWell"]:
         shapes = kdb.Region(top.begin_shapes_rec(layout.layer(*geometry.layer_numbers(name)))).merged()
         odd = shapes ^ shapes.transformed(kdb.Trans(kdb.Trans.M90))
         if name in ("Metal2", "Via2", "Metal3"):

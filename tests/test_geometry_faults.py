@@ -65,8 +65,8 @@ def test_fault_found_with_only_its_latch_built(clean_copy, tmp_path, name):
     fault = next(fault for fault in geometry_faults() if fault["name"] == name)
     copy = tmp_path / "main"
     shutil.copytree(clean_copy, copy, symlinks=True)
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=copy, capture_output=True,
-                             text=True)
+    patch = ROOT / fault["patch"].replace("$variant", VARIANT)
+    patched = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
     built = shell(fault["build"], copy)

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from phalatch import devices, prims, sizing
-from phalatch.blocks import schematic
+from phalatch.blocks import compact, schematic
 from phalatch.blocks.router import route_mirrored
 from phalatch.prims import base
 from phalatch.prims import geometry as geo
@@ -210,6 +210,8 @@ def _vias_along(canvas, box):
 def draw(layout, table, cache=None, variant="9t"):
     """Draw the latch as its INP half and that half's mirror image about x = 0."""
     cache = cache or devices.default_cache()
+    if variant == "9t":
+        return compact.draw(layout, table, cache, CELL)
     rows = _primitives(layout, table, cache, variant)
     _place(rows, variant)
 
@@ -274,9 +276,12 @@ def _label_ports(canvas, router, segments, tie_track, ring_side):
                 canvas.label("Metal2", name, box)
 
 
-def build(variant="9t", folder=None, cache=None):
-    """Write the latch's layout, schematic and LVS netlist into build/strongarm_<variant>/."""
-    table = sizing.table(variant)
+def build(variant="9t", folder=None, cache=None, sizes=None):
+    """Write the latch's layout, schematic and LVS netlist into build/strongarm_<variant>/.
+
+    sizes (a phalatch.sizing.phases.Sizes) replaces the committed sizes, for trials of the sizing loop.
+    """
+    table = sizing.table(variant) if sizes is None else sizing.from_sizes(sizes, variant)
     folder = Path(folder or f"build/strongarm_{variant}")
     folder.mkdir(parents=True, exist_ok=True)
 

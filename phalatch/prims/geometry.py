@@ -98,6 +98,10 @@ class Canvas:
         half = VIA / 2
         self.box("Via2", x - half, y - half, x + half, y + half)
 
+    def via3(self, x, y):
+        half = VIA / 2
+        self.box("Via3", x - half, y - half, x + half, y + half)
+
     def contact(self, x, y):
         half = CONT / 2
         self.box("Cont", x - half, y - half, x + half, y + half)

@@ -6,7 +6,7 @@ from phalatch.prims import base
 from phalatch.prims import geometry as geo
 from phalatch.prims.row import Unit, _device_geometry, draw_columns, draw_gate, drop, gate_bar, tie_dummy
 
-CROSS_X = 0.30          # legs of a crossing at +-CROSS_X from the axis
+CROSS_X = 0.45          # legs of a crossing at +-CROSS_X from the axis
 CROSS_STEP = 0.50       # Metal3 leg from y_c - CROSS_STEP to y_c + CROSS_STEP
 AXIS_FINGERS = 2        # the axis dummy is wide enough to carry a crossing
 OUTER_FINGERS = 1
@@ -59,16 +59,22 @@ def draw_crossing(canvas, sign, y_low, y_high):
     if y_n < y_low or y_a > y_high:
         raise base.ParameterError(f"the row is too short for a crossing: tracks at {y_low:.3f} and {y_high:.3f} um")
 
-    # the Metal2 net
-    side.box("Metal2", -c - half, y_low - half, -c + half, y_c + half)
-    side.box("Metal2", -c - half, y_c - half, c + half, y_c + half)
+    # the Metal2 net, which hops onto Metal3 on its low leg so that both nets pass the same two Via2s
+    # and the same length, and so the same resistance
+    side.box("Metal2", -c - half, y_low - half, -c + half, y_n + TRACK_END)
+    side.via2(-c, y_n)
+    side.box("Metal3", -c - half, y_n - TRACK_END, -c + half, y_c + TRACK_END)
+    side.via2(-c, y_c)
+    side.box("Metal2", -c - TRACK_END, y_c - half, c + half, y_c + half)
     side.box("Metal2", c - half, y_c - half, c + half, y_high + half)
 
-    # the Metal3 net, Metal2 legs at its ends
+    # the Metal3 net, Metal2 legs at its ends; it climbs on the axis, so that it passes over the Metal2
+    # net at one point only
     side.box("Metal2", c - half, y_low - half, c + half, y_n + TRACK_END)
     side.via2(c, y_n)
-    side.box("Metal3", -c - half, y_n - half, c + TRACK_END, y_n + half)
-    side.box("Metal3", -c - half, y_n - half, -c + half, y_a + TRACK_END)
+    side.box("Metal3", -half, y_n - half, c + TRACK_END, y_n + half)
+    side.box("Metal3", -half, y_n - half, half, y_a + half)
+    side.box("Metal3", -c - TRACK_END, y_a - half, half, y_a + half)
     side.via2(-c, y_a)
     side.box("Metal2", -c - half, y_a - TRACK_END, -c + half, y_high + half)
     return y_c
@@ -117,12 +123,14 @@ def check_metal2(gates, metal2):
                                   f"{allowed[0]} or {allowed[1]}")
 
 
-def adb_pair(kind, w, wb, l, nf, dummies, sources, gates, metal2, canvas, cache):
+def adb_pair(kind, w, wb, l, nf, dummies, sources, gates, metal2, canvas, cache, reach="dummies"):
     """Draw the pair into canvas and return its pins, ports and device lines.
 
     gates: 'own' brings GA and GB out above each device, 'drains' ties each gate to the other drain, and
-    'crossed' takes each gate across the axis to a pin under the other device.
+    'crossed' takes each gate across the axis to a pin under the other device. reach: the drain tracks
+    and the crossed gates' low tracks run out over the outer dummies ('dummies') or stop at the device.
     """
+    full = reach == "dummies"
     source_a, source_b = ("S", "S") if sources == "common" else ("SA", "SB")
     gate_a, gate_b = {"own": ("GA", "GB"), "drains": ("DB", "DA"), "crossed": ("GA", "GB")}[gates]
     nets_a = {"D": "DA", "G": gate_a, "S": source_a}
@@ -170,11 +178,11 @@ def adb_pair(kind, w, wb, l, nf, dummies, sources, gates, metal2, canvas, cache)
         if pin:
             pins.append(geo.Pin(name, "Metal2", box, net))
 
-    own_track(left, "DA", below_y["D"], "DA", crossing and low == "D", full=True)
-    own_track(right, "DB", below_y["D"], "DB", crossing and low == "D", full=True)
+    own_track(left, "DA", below_y["D"], "DA", crossing and low == "D", full=full)
+    own_track(right, "DB", below_y["D"], "DB", crossing and low == "D", full=full)
     if gates == "crossed":
-        own_track(left, "GB", below_y["X"], "GB", True, full=True)
-        own_track(right, "GA", below_y["X"], "GA", True, full=True)
+        own_track(left, "GB", below_y["X"], "GB", True, full=full)
+        own_track(right, "GA", below_y["X"], "GA", True, full=full)
     own_track(left, "GA", gate_y, gate_a, crossing, pin=not crossing)
     own_track(right, "GB", gate_y, gate_b, crossing, pin=not crossing)
 
