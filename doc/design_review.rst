@@ -337,24 +337,28 @@ and R22 bind the sizing, the floorplan and the benches.
        recorded attempts.
      - ``phalatch.characterise.energy_split`` splits the bench's energy by
        branch (``tests/test_energy_split.py``: the parts add up to the total
-       within 2%, a load charged from VDD gives C VDD^2). On the present 9T at
-       ff_hot T1 and T2 draw 106.7 fJ of 219.7 fJ (run of 2026-12-25, section
-       "Energy by branch" of ``doc/strongarm.rst``). Three attempts are
-       recorded in "Sizing attempts" there, the third with a sign-off run
-       (263 fJ at ff_hot), and ``strongarm-9t:spec:energy`` stays in
-       ``signoff/pending``.
+       within 2%, a load charged from VDD gives C VDD^2). On the adopted compact
+       9T at ff_hot T1 and T2 draw 221.4 fJ and the chargers 100.0 fJ of
+       440.5 fJ (run of 2026-12-25). Ten attempts are tabled in "Sizing
+       attempts" of ``doc/strongarm.rst``; the three aimed at energy (smaller T1
+       and T2, smaller inverters, a smaller T7) reach 362 to 433 fJ, and
+       ``strongarm-9t:spec:energy`` stays in ``signoff/pending`` with its best
+       figure.
    * - R17
      - Each A net ran the full cell height, 12.0 fF of wiring, about 465 ps of
        the 1251 ps at ss_cold.
      - A compact floorplan whose A nets keep within 4 fF of wiring, B within
        1.5 fF, tail within 3 fF and each output within 2 fF.
-     - The ``wiring`` bench (``phalatch.checks.wiring``) in both variant runs,
-       with the budget as rows of the project's own (``wiring_a``,
-       ``wiring_b``, ``wiring_tail``, ``wiring_out``); its tests hold a net
-       just past its budget and compare a 100 um Metal2 wire with a hand
-       figure from the kit's extraction rules within 10%. The compact
-       floorplan is not drawn (``phalatch:layout:compact_9t``), and every
-       budget row is listed with its figure.
+     - ``phalatch.blocks.compact`` draws the 9T with T1 over T5, the inverters
+       beside them and each A node within two rows; with the first sizes A's
+       wiring fell to 7.6 fF. The ``wiring`` bench (``phalatch.checks.wiring``)
+       holds the budget as rows of the project's own (``wiring_a``,
+       ``wiring_b``, ``wiring_tail``, ``wiring_out``) in both variant runs; its
+       tests hold a net just past its budget and compare a 100 um Metal2 wire
+       with a hand figure within 10%. With the adopted sizes the rows stand at
+       9.95, 4.56, 9.09 and 2.49 fF, most of it the devices' own Metal1, and
+       are listed; the delay row, which the budget served, is met at every
+       corner (658 ps at ss_cold).
    * - R18
      - The search took pre-layout device capacitances, some 4.5 fF more on
        each A node than extraction, and a loop stopping on per-net totals
@@ -362,15 +366,23 @@ and R22 bind the sizing, the floorplan and the benches.
      - The search models the devices as extraction does and keeps each
        coupling; the loop ends when its delay at ss_cold and energy at ff_hot
        agree with the benches within 5%.
-     - Not built. ``phalatch:sizing:extracted_wiring`` keeps it open.
+     - ``phalatch.sizing.loop`` on the 9T's lumped transient model
+       (``phalatch.sizing.transient``) with the extracted device model and every
+       coupling of the adopted layout (``phalatch/sizing/wiring_9t.toml``):
+       settled after one round at 649 ps against the benches' 649 and 658 ps at
+       ss_cold and 435 against 441 fJ at ff_hot. Tests compare the sweeps'
+       overlap difference with a hand figure and the model's metastable state
+       with a DC operating point.
    * - R22
      - A reset memory of 0.7 mV with 0.35 mV of systematic offset turns a
        -1 mV decision after a +1 mV one wrong.
      - The memory aim is 0.1 mV at the input at every corner, and the reset is
        judged from a full swing.
      - The decide bench prints ``reset_residual_mv`` after a +50 mV decision
-       at every corner of both variant runs, and the search's memory aim is
-       0.1 mV (``MEMORY_AIM``). The sizing model's residual misses the bench's
+       at every corner of both variant runs; on the adopted 9T it leaves at most
+       0.019 mV on A minus A' (ff_hot), with a systematic offset within
+       0.043 mV. The 9T search aims at 0.05 mV at the input. The sizing
+       model's residual misses the bench's
        (``phalatch:miss:sizing_reset_residual``).
 
 Second review

@@ -1,7 +1,7 @@
 StrongARM latch
 ===============
 
-The 9T latch is drawn as its INP half and that half's mirror image about a
+The 9T latch is drawn as its INN half and that half's mirror image about a
 vertical axis. Every device of the INP side (CT1, T1, T5, T3, IP1, IN1) sits on
 the left, its twin on the right, and each P net (``INP``, ``a_p``, ``b_p``,
 ``OUTP``) is the mirror image of its N twin. Only ``tail``, ``CLK``, VDD and VSS
@@ -11,70 +11,92 @@ cross-coupled pairs.
 Floorplan
 ---------
 
-The rows, from the bottom up:
+The floorplan keeps each A node within the PMOS row and the input pair under it
+(``phalatch.blocks.compact``). The rows, from the top down:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Left
+     - Left, outwards from the axis
      - Axis
      - Right
-   * - 1
-     - IN1 (under IP1)
-     - T7, four fingers
-     - IN2 (under IP2)
-   * - 2
-     - T3
-     - dummy and the gate crossing
-     - T4
-   * - 3
-     - T5, gate INP
-     - dummy
-     - T6, gate INN
-   * - 4 (n-well)
-     - T1
-     - dummy and the gate crossing
-     - T2
-   * - 5 (n-well)
-     - IP1, CT1
+   * - n-well tie
+     - VDD tie, with the CLK strap on Metal4 over it
      -
-     - CT2, IP2
+     -
+   * - PMOS (n-well)
+     - T1, CT1, IP1 upside down
+     - dummy and the T1/T2 gate crossing
+     - T2, CT2, IP2
+   * - channel
+     - the A line (T1, CT1 and both inverter gates), VDD, INP; IN1 under IP1
+     -
+     - the mirror image
+   * - input pair
+     - T5
+     - dummy
+     - T6
+   * - channel
+     - A, B and VSS of the input pair, then VSS, tail, B and A of the row below
+     -
+     - the mirror image
+   * - NMOS latch, upside down
+     - T3, and half of T7 at the row's end
+     - dummy and the T3/T4 gate crossing
+     - T4, the other half of T7
+
+T1 sits directly above T5. Their drain tracks, CT1's drain and the gates of
+both inverters lie on one Metal2 line under the PMOS row (the A line), and one
+Metal3 riser over T5's drain column takes A down to T5's drain track and on to
+the low track of the T3/T4 crossing, which carries T4's gate. IP1 is drawn
+upside down, so its gate track lands on the A line from above while IN1's lands
+on it from below, and one via joins both gates. The NMOS latch pair is upside
+down, so its drain and source tracks face the input pair's and B needs only a
+short riser. T7 is drawn as two halves of two fingers at the ends of that row,
+their drains on the tail line and their sources on the body line, so tail never
+leaves the channel; LVS merges the halves into the table's one device of four
+fingers. The output rises on Metal3 over the inverter column from IN1's drain to
+IP1's, and CLK climbs on Metal4 over that column from T7's gate to a strap over
+the n-well tie, which joins the two halves and carries the CLK pin.
 
 The three pairs use the side-by-side form ``ADB`` of ``diff_pair`` and
-``cross_coupled``. Each device is whole on its own side, with a one-finger dummy
-at its outer end and a two-finger dummy on the axis. Every device is a PCell of
-its own, so the axis dummy stands on its own diffusion and cannot join B and B'.
-A and B are placed and wired by the same code in distance from the axis, so with
-equal widths each strip, track and via of A is the mirror image of B's twin.
-Each device takes its own row of the sizing table, so a table with unequal twins
-(T5 at 3 um against T6 at 6 um) is drawn as it reads and still passes LVS.
+``cross_coupled``, with their drain tracks stopped at the devices
+(``reach="device"``). Each device is whole on its own side, with a one-finger
+dummy at its outer end and a two-finger dummy on the axis. Every device is a
+PCell of its own, so the axis dummy stands on its own diffusion and cannot join
+B and B'. Each device takes its own row of the sizing table, so a table with
+unequal twins (T5 at half the width of T6) is drawn as it reads and still
+passes LVS.
 
-The gates of T1 and T2 and of T3 and T4 cross the axis as a twisted pair over
-the axis dummy, on a body-tied Metal1 plate. One net crosses on Metal2 from the
-low track of one side to the gate track of the other. The other net uses Metal2
-legs and a Metal3 piece of fixed size (0.6 um across, 1.0 um high), so the layer
-lengths do not depend on the row's height. At T1 and T2 ``a_p`` crosses on Metal2
-and ``a_n`` on Metal3, at T3 and T4 the layers are swapped, so over the two
-crossings each A node sees the same wire on each layer. The block routes only
-the left half with Metal3 spines kept 0.8 um from the axis, clear of the
-crossings, and copies every spine onto the right with the net renamed to its
-twin. ``tail`` gets one spine on the axis, below the T3 and T4 crossing.
+Everything but the three pairs is drawn once, in the cell ``strongarm_half``,
+which the top cell places as it is on the right and mirrored on the left, so the
+two halves are exact mirror images. The gates of T1 and T2 and of T3 and T4 cross
+the axis as a twisted pair over the axis dummy, on a body-tied Metal1 plate. One
+net crosses on Metal2, the other climbs on Metal3 on the axis and passes over it
+at one point. At T1 and T2 ``a_p`` is the Metal2 net, at T3 and T4 ``a_n``, so
+over the two crossings each A node sees the same wire on each layer. The Metal2
+net also hops onto Metal3 on its low leg, so both nets pass the same two Via2
+and the same length. Without that hop the Metal3 net of each crossing carried
+about 18 ohm more, and the extracted latch tripped at -0.38 mV at ff_hot where
+its capacitances alone, with every resistor shorted, gave -0.004 mV.
 
 .. figure:: strongarm_9t_layout.png
    :width: 60%
 
-   The 9T latch with the sizes of the phase search, 11.76 um by 23.40 um with
-   its ptap ring (275.2 um2). Rendered with ``python3 doc/render_layout.py
+   The 9T latch with the adopted sizes, 13.46 um by 21.68 um with its ptap ring
+   (291.8 um2). Rendered with ``python3 doc/render_layout.py
    build/strongarm_9t/strongarm.gds doc/strongarm_9t_layout.png --width 700``
    from the GDS that ``make layout`` builds, the one the strongarm-9t sign-off
-   run of 2026-12-25 with those sizes checked.
+   run of 2026-12-25 checked.
 
 The 11T latch
 ~~~~~~~~~~~~~
 
 The 11T latch (the reference paper, section II) has the same ports, output
-inverters and mirrored halves. Its rows from the bottom up are IN1, T7 and IN2;
+inverters and mirrored halves. It is still drawn in the first mirrored
+floorplan, row by row with Metal3 spines from ``phalatch.blocks.router``; its
+own compact floorplan comes next. Its rows from the bottom up are IN1, T7 and IN2;
 the input pair T5 and T6 with a common source on tail and drains on B and B';
 T3 and T4 as a ``cross_coupled`` ADB pair with split sources on B and B'; T1
 and T2; and IP1, CT1 and CT3 with their mirror images. a_n crosses on Metal2 at
@@ -143,9 +165,10 @@ Extracted balance
 
 The trip point is the ``trip`` bench: bisection of the input difference on the
 decision at the end of the second evaluation phase, 500 MHz clock, VCM 0.6 V,
-10 fF on each output, no mismatch. The first two rows come from the sign-off
-runs of 2026-12-25 with the first sizing table, the last from the run with the
-phase search's sizes, and the last row from the strongarm-11t run.
+10 fF on each output, no mismatch. The rows come from the sign-off runs of
+2026-12-25: the first build, the first mirrored floorplan with the first sizing
+table and with the first searched sizes, the 11T, and the compact 9T with the
+adopted sizes.
 
 .. list-table:: Systematic offset of the extracted latch, mV
    :header-rows: 1
@@ -190,16 +213,22 @@ phase search's sizes, and the last row from the strongarm-11t run.
      - +0.074
      - +0.082
      - +0.098
+   * - 9T, compact floorplan, adopted sizes
+     - -0.012
+     - -0.043
+     - -0.035
+     - +0.012
+     - +0.020
+     - -0.004
+     - -0.020
 
 The ``capmatch`` bench compares the wiring capacitance of every mirrored net and
-each of its couplings. In the 9T run with the searched sizes the totals of INP,
-b_p and OUTP equal their twins' to the last aF, and a_p differs from a_n by
-0.011 fF (11.989 against 12.000 fF). In the 11T run a_p and a_n differ by
-0.002 fF and the largest difference is 0.045 fF, A to VDD. The largest difference is 0.046 fF, a_p to
-VSS against a_n to VSS, with the opposite difference on VDD. It comes from the
-twist itself. ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and
-``a_n`` over the VSS plate of the NMOS pair, and both plates are at AC ground.
-CLK to A differs by 0.003 fF and tail to A by 0.007 fF.
+each of its couplings. On the compact 9T the totals of a_p and a_n differ by
+0.01 fF and the largest difference, 0.039 fF, is a_p to VDD against a_n to VDD,
+with nearly the opposite difference on VSS. It comes from the twist itself.
+``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and ``a_n`` over
+the VSS plate of the NMOS pair, and both plates are at AC ground. In the 11T run
+a_p and a_n differ by 0.002 fF and the largest difference is 0.045 fF, A to VDD.
 
 Wiring of each net
 ~~~~~~~~~~~~~~~~~~
@@ -216,94 +245,140 @@ of the floorplan is held by rows of our own, ``wiring_a`` (4 fF),
 ``wiring_b`` (1.5 fF) for the 9T. The 11T's B budget is set from its own
 floorplan. These rows never stand in for a row of the specification.
 
-.. list-table:: Wiring of the present floorplans, fF (``signoff sim signoff/strongarm.toml wiring`` of 2026-12-25)
+.. list-table:: Wiring, fF (sign-off runs of 2026-12-25)
    :header-rows: 1
 
    * - Net
      - Budget
-     - 9T
+     - 9T, first mirrored build
+     - 9T, compact, first table
+     - 9T, compact, adopted sizes
      - 11T
    * - a_p, a_n
      - 4
      - 12.00
+     - 7.59
+     - 9.95
      - 11.18
    * - b_p, b_n
      - 1.5 (9T)
      - 5.26
+     - 4.10
+     - 4.56
      - 6.96
    * - tail
      - 3
      - 7.49
+     - 7.16
+     - 9.09
      - 8.68
    * - OUTP, OUTN
      - 2
      - 2.89
+     - 1.42
+     - 2.49
      - 4.08
 
-On the 9T the largest couplings of a_p are to VDD (3.9 fF), b_p (2.3 fF) and VSS
-(2.3 fF). The table was checked once against a hand figure. A Metal2 wire
-100 um long and 0.5 um wide over substrate (``tests/cases/wiring/m2_wire.py``)
-should carry 100 x (18.18 aF/um2 x 0.5 um + 2 x 34.8 aF/um) = 7.87 fF with the
-Metal2 area and fringe capacitance of the kit's Magic extraction rules, and the
-table reports 7.90 fF after ``signoff extract``. The test holds the two within
-10%.
+With the first sizing table the compact floorplan takes A from 12.0 to 7.6 fF
+and the outputs within their budget. The adopted sizes are larger (T1 and T2 of
+8 um, T3 and T4 of 7 um, inverters of 3 um), and most of what remains grows with
+them. Magic extractions of trial layouts of this floorplan with one group of
+shapes removed at a time place A's 3.8 fF to VDD mostly in the devices' own
+Metal1: with T1 at 8 um each of its source columns couples 0.55 fF to the drain
+column between them, the track of T1's sources under the A line about 0.4 fF,
+and the region of the T1/T2 crossing about 0.7 fF. Of the 1.6 fF from a_p to
+a_n, each crossing region holds about 0.56 fF, and the rest is T1's and T2's
+gates beside the other node's drain. The wiring rows stay listed with these
+figures.
+
+The table was checked once against a hand figure. A Metal2 wire 100 um long and
+0.5 um wide over substrate (``tests/cases/wiring/m2_wire.py``) should carry
+100 x (18.18 aF/um2 x 0.5 um + 2 x 34.8 aF/um) = 7.87 fF with the Metal2 area
+and fringe capacitance of the kit's Magic extraction rules, and the table
+reports 7.90 fF after ``signoff extract``. The test holds the two within 10%.
 
 Sizing
 ------
 
-``python3 -m phalatch.sizing`` (``make sizing``) sizes the latch from its
-phases on ngspice sweeps of the kit's devices at each corner
-(``phalatch.sizing.sweeps``, cached in ``build/kit/``). The model in
-``phalatch.sizing.phases`` works on the sweeps directly:
+``python3 -m phalatch.sizing`` (``make sizing``) sizes the latch on ngspice
+sweeps of the kit's devices at each corner (``phalatch.sizing.sweeps``, cached
+in ``build/kit/``). The sweeps use the device model that extraction gives
+(``pre_layout=0``), whose gate overlap is about 0.15 fF per um of width and edge
+smaller than the pre-layout default; they cover finger widths from 0.5 to 8 um,
+since the current per um of a wide NMOS finger at ss_cold is some 36% above a
+1 um one's, and the threshold of T5 against its body bias.
 
-* The NMOS stack (T5 over T3 over T7) is solved for its branch current against
-  the common-mode A voltage, with slopes for the input, T3's gate and the drain.
-* Amplification and regeneration are one trajectory of the A nodes' common mode
-  and difference from the CLK edge. The common mode falls until T1 and T2 carry
-  the stack's current (the stall), and the difference grows from the input's
-  current and the loop gain of both cross-coupled pairs. The output inverters
-  are integrated alongside, and the delay is the winner's output through VDD/2.
-* Energy counts A's recharge (the loser fully, the winner from the stall), B,
-  tail, the output and the current through T1 and T2 until the decision.
-* Offset is Pelgrom's law with the kit's coefficients for each pair, T3 and T4
-  referred through their share of the branch current and T1 and T2 through the
-  gain.
-* Reset is the charger's triode time constant on A and B.
+The 9T
+~~~~~~
 
-The search takes the slowest corner of each phase for the base sizes from the
-sweeps, holds the stall no more than 4% of VDD under the output inverters'
-threshold at every corner (below that the losing output rises past VDD/2), and
-picks the least energy among sizes that meet 560 ps, 4 mV sigma at tt and
-0.1 mV of memory. Where none does, it picks the least delay. The wiring of the
-mirrored layout (13 fF on each A node, 6 fF on B, 4.5 fF on each output, from
-the capmatch figures) is part of every estimate.
+The 9T's model (``phalatch.sizing.transient``) is a lumped time-domain
+simulation of the latch's seven nets, A, B, tail and the outputs, on those
+sweeps, with T3, T5 and T7 sharing their channel charge between source and
+drain as their region gives. It runs a reset and an evaluation at +1 mV and at
+-1 mV, so the delay includes B starting high after reset and the slower
+regeneration that a hand trajectory missed. Energy is the VDD current over one
+settled clock cycle, crowbar current of the inverters included. Each pair's
+offset is weighted by what its mismatch does to A minus A' in a simulated
+decision, against T5's own. The wiring is the extracted latch's: every
+coupling between its own two nets, weighed by what the other net does (the
+twin twice in regeneration, CLK with the charge of its edge, B and tail less
+what their own fall returns), read from ``phalatch/sizing/wiring_9t.toml``,
+which the sizing loop writes from the adopted layout's extraction. The loop
+also runs the ss_cold delay bench with and without the netlist's resistors and
+stores the ratio (+4.4% on the adopted layout), the one term taken from the
+benches.
 
-No candidate met all aims, so the committed sizes
-(``phalatch/sizing/strongarm_9t.toml``) are the least delay. The budget that
-``make sizing`` printed on 2026-12-25:
+The search (``phalatch.sizing.search``) takes the least energy at ff_hot among
+candidates that meet these aims:
 
-.. code-block:: text
+.. list-table::
+   :header-rows: 1
 
-   budget                          tt   ss_hot  ss_cold   ff_hot  ff_cold       sf       fs
-   delay at 1 mV, ps              544      846     1068      520      390      566      532
-   delay, tail L doubled, ps      566      884     1082      552      402      588      552
-   energy, fJ                     145      117       91      240      190      142      148
-   offset sigma, mV              3.96     4.14     3.59     4.50     3.95     3.87     4.06
-     from T5, T6, mV             3.30     3.33     3.24     3.40     3.30     3.28     3.32
-     from T3, T4, mV             1.95     2.22     1.44     2.70     1.95     1.81     2.10
-     from T1, T2, mV             0.99     1.09     0.51     1.17     0.95     0.98     1.02
-   amplification gain             6.2      5.6     12.0      5.2      6.4      6.2      6.0
-   t_amp, ps                      206      292      340      184      152      222      192
-   regeneration tau, ps          55.2     94.1    162.9     55.9     38.8     58.0     54.9
-   C_A, fF                       33.6     32.9     31.9     35.1     34.5     33.3     34.0
-   reset tau, ps                 45.5     66.0     54.9     37.6     30.8     40.2     49.9
-   reset residual, mV         5.2e-07  0.00038  1.9e-05  6.2e-09  1.9e-11  3.1e-08  3.5e-06
-   memory at the input, uV    8.5e-05    0.069   0.0016  1.2e-06    3e-09    5e-06  0.00058
-   losing output's peak, VDD     0.00     0.00     0.00     0.00     0.00     0.00     0.00
-   slowest corner of each phase: delay ss_cold, energy ff_hot, memory ss_hot, reset ss_hot,
-   amplification ss_cold, regeneration ss_cold, losing output tt
+   * - Aim
+     - Value
+     - Row it serves
+   * - delay at 1 mV, every corner
+     - 650 ps
+     - delay, 700 ps
+   * - offset sigma at tt
+     - 4.5 mV
+     - offset sigma, 5 mV; 40 samples scatter about 11%
+   * - reset memory at the input, every corner
+     - 0.05 mV
+     - decisions; R22's 0.1 mV limit
+   * - both outputs at the metastable level, tt
+     - 0.35 VDD
+     - offset sigma and mean: the offset bench refuses a sample whose outputs
+       both rise
+   * - area with the ring, from ``phalatch.blocks.compact.place``
+     - 295 um2
+     - area, 300 um2
 
-.. list-table:: The searched sizes
+The metastable aim is the finding that set the inverters. With CLK high and no
+input the latch has a balanced state where T1 and T2 carry the stack's current,
+at about 0.45 to 0.49 VDD at tt. When the inverters' threshold lies above it,
+both outputs rise past VDD/2 for an input within a few microvolts of the trip
+point, and under mismatch the offset bench's fine ramp lands there: a trial with
+inverters of 1.5/1.0 um had 29 of its 40 samples refused, with both outputs at
+0.95 VDD at the balanced state. The search therefore holds the outputs at that
+state under 0.35 VDD at tt, and takes T1 and T2 of 8 um, which lift the state to
+0.49 VDD, with inverters of 3 um whose threshold sits under it and which drive
+the 10 fF load fast. At ss_hot and ss_cold the outputs at the balanced state are
+0.55 and 0.96 VDD, so an input within microvolts of the trip point there can
+still raise both outputs; the decisions row at +-1 mV is met at every corner.
+
+The loop (``python3 -m phalatch.sizing.loop``) draws the search's choice,
+extracts it, benches it and searches again on its wiring until the choice
+repeats. From the sizes of the first compact trials it settled after one round
+on the sizes below, with the search's delay at ss_cold 649 ps against the
+benches' 648.8 and 657.6 ps (+1 and -1 mV, ratios 1.000 and 0.987) and its
+energy at ff_hot 435.0 fJ against 440.5 fJ (0.988), inside the 5% of R18. Over
+the eighteen trial layouts of the present floorplan the model's ss_cold delay
+ran at 0.967 of the benches' on average (0.944 to 0.988), and its energy at
+0.993. ``make sizing`` reads the wiring file and gives the same choice in about
+90 s on one core.
+
+.. list-table:: The 9T's sizes
    :header-rows: 1
 
    * - Device
@@ -311,45 +386,58 @@ No candidate met all aims, so the committed sizes
      - L, um
      - Fingers
    * - T5, T6
-     - 6.0
-     - 0.5
+     - 8.0
+     - 0.3
      - 2
    * - T3, T4
-     - 3.0
-     - 0.2
+     - 7.0
+     - 0.3
      - 2
    * - T1, T2
-     - 2.0
+     - 8.0
      - 0.13
      - 2
    * - CT1, CT2
-     - 2.0
+     - 2.5
      - 0.13
      - 1
    * - T7
-     - 6.0
+     - 12.0
      - 0.13
-     - 4
+     - 4, drawn as two halves
    * - IP1, IP2
-     - 0.5
+     - 3.0
      - 0.13
      - 1
    * - IN1, IN2
-     - 1.0
+     - 3.0
      - 0.13
      - 1
 
-The estimates are compared with the benches on the schematic, which has no
-wiring, in ``tests/test_sizing.py``. Delay at tt and energy at ff_hot agree
-within 40%. The reset residual does not: the model gives 8.5e-9 mV at ss_hot
-against 0.0245 mV from the decide bench, because what is left of A minus A' at
-the end of reset comes from B and B' recharging slowly through T5 and T6, which
-the model leaves out. That case is listed as a miss in ``signoff/pending``.
+The model's reset residual runs well below the decide bench's (listed as
+``phalatch:miss:sizing_reset_residual``), so the loop judges the reset by the
+bench: 0.0087 mV left on A minus A' at ss_hot after a +50 mV decision. The
+model's share of T1 and T2 in the offset is 1.26 mV at tt against 2.05 mV from
+40 samples with mismatch on T1 and T2 alone, also listed.
+
+The 11T
+~~~~~~~
+
+The 11T is sized by the earlier phase model (``phalatch.sizing.phases``), on
+the extracted device model and with a wiring guess (13 fF on each A node, 6 fF
+on B, 4.5 fF on each output), over the candidate set its present floorplan was
+drawn for. The NMOS stack (T3 over T5 over T7) is solved for its branch current
+against the common-mode A voltage; amplification and regeneration are one
+trajectory of the A nodes' common mode and difference from the CLK edge, with
+the time the input pair takes to pull B down by one threshold before T3 and T4
+conduct; energy counts B and B' discharged fully every cycle. The search picks
+the least energy among sizes that meet 560 ps, 4 mV sigma at tt and 0.1 mV of
+memory, and where none does, the least delay.
 
 Measured after extraction
 -------------------------
 
-The strongarm-9t sign-off run of 2026-12-25 with the searched sizes, at every
+The strongarm-9t sign-off run of 2026-12-25 with the adopted sizes, at every
 locked corner. The delay bench uses a 4 ns evaluation phase, so a latch slower
 than the 500 MHz half-period still gives its delay.
 
@@ -366,182 +454,198 @@ than the 500 MHz half-period still gives its delay.
      - fs
      - Limit
    * - delay at +1 / -1 mV, ps
-     - 600 / 606
-     - 959 / 966
-     - 1253 / 1249
-     - 532 / 556
-     - 416 / 425
-     - 615 / 620
-     - 592 / 598
+     - 431 / 436
+     - 589 / 596
+     - 649 / 658
+     - 447 / 449
+     - 344 / 348
+     - 467 / 471
+     - 402 / 407
      - 700
    * - energy, fJ
-     - 131
-     - 100
-     - none
-     - 220
-     - 169
-     - 129
-     - 133
+     - 256
+     - 196
+     - 140
+     - 441
+     - 347
+     - 256
+     - 254
      - 120
    * - wrong of 34 decisions
      - 0
      - 0
-     - 33
+     - 0
      - 0
      - 0
      - 0
      - 0
      - 0
    * - reset leakage at 27 C, nA
-     - 0.28
-     - 0.028
-     - 0.028
-     - 2.0
-     - 2.0
-     - 0.33
-     - 0.44
+     - 0.77
+     - 0.068
+     - 0.068
+     - 5.8
+     - 5.8
+     - 1.0
+     - 1.2
      - 50
+   * - kickback, mV (stretch)
+     - 185
+     - 148
+     - 170
+     - 220
+     - 256
+     - 182
+     - 192
+     - 20
 
-At ss_cold the latch needs 1.25 ns to resolve 1 mV, longer than the 1 ns
-evaluation phase, so 33 of its 34 decisions are wrong and the energy bench,
-which needs right decisions, gives no figure. Delay misses at ss_hot and ss_cold
-and energy at five corners. These rows stay in ``signoff/pending``. The 11T's
-figures are in ``doc/comparison.rst``.
+Offset sigma over 40 samples at tt is 4.01 mV and the mean -1.41 mV, the area
+291.8 um2. Delay, decisions, offset, leakage and area are met; energy is not,
+and stays in ``signoff/pending`` with these figures.
 
 Sizing attempts
 ~~~~~~~~~~~~~~~
 
-Attempt 1 is the search above with the present layout: the 9T gave 1253 ps at
-ss_cold and 966 ps at ss_hot and 220 fJ at ff_hot, the 11T 966 ps, 874 ps and
-216 fJ. The model puts the cause in the A nodes. Wiring is 12 fF of their
-34 fF, and the stall rule needs T1 and T2 of 2 um and an output NMOS of 1 um,
-which load A further. Run by ``phases.search`` with no wiring on A (2 fF on B,
-3 fF on each output), the same search picks sizes the model puts at 660 ps at
-ss_cold and 164 fJ at ff_hot, so the energy row looks out of reach with this
-topology and offset aim, as the sizing study of the design review (R16) found.
+Every attempt at the delay, decisions and energy rows, with the run that gave
+its figures. Delays are the worse of +1 and -1 mV, in ps; energies in fJ;
+wiring is A / B / tail / output in fF. Runs named "sign-off" are strongarm-9t
+sign-off runs of 2026-12-25, whole or with ``--only drc,lvs,pex,spec`` on a
+work-tree configuration that points at the attempt's layout; "benches" are the
+project's decks run on the extracted layout through ``phalatch.benches``, with
+the offset from ``signoff sim ... offset --samples 40``.
 
-Attempt 2 was made on the model alone, not in a run: the least energy at
-ff_hot that any candidate reaches under the offset, memory and stall aims,
-whatever its delay, is 215 fJ for the 11T and 230 fJ for the 9T in the model,
-against 234 and 240 fJ for the sizes of attempt 1. Neither is near 120 fJ, so
-no size in the candidate set meets the energy row.
-
-Attempt 3 widened the 9T's candidate set toward larger latch devices (input
-pair to 8 um at L = 0.3 um, T3 and T4 to 5 um, T1 and T2 to 3 um, T7 to 8 um)
-and let the stall sit 10% of VDD under the inverters' threshold. The search
-chose T5 and T6 8/0.3 um, T3 and T4 5/0.2 um, T1 and T2 3/0.13 um, CT1 and CT2
-2 um, T7 8/0.13 um and inverters of 1.0 um (PMOS) and 0.5 um (NMOS), drawn in
-the present floorplan at 293.6 um2. A strongarm-9t sign-off run of
-2026-12-25 on those sizes (a work tree, not committed) gave 920.6 ps at
-ss_cold and 663 ps at ss_hot, every decision right at all seven corners,
-263.4 fJ at ff_hot (98 fJ at ss_cold), a trip point within 0.26 mV, and 12.9 fF
-of wiring on A, 5.9 fF on B, 8.5 fF on tail and 3.7 fF on each output. Its
-offset sigma over 40 samples was 5.54 mV against the 5 mV row, which the
-present sizes meet, so the sizes were not adopted. The model put its sigma at
-4.0 mV, its delay at ss_cold at 858 ps and its energy at ff_hot at 260 fJ.
-
-Neighbours of attempt 3 were then chosen outside the search and run on the
-extracted latch, each drawn by ``make layout``, extracted by ``make extract``
-and run with the project's decks through ``phalatch.benches``. Offset comes from ``signoff sim
-signoff/strongarm.toml offset --corner tt --samples 40``. None of these is a
-sign-off run.
-
-.. list-table:: Trials near attempt 3 (runs of 2026-12-25); T1 and T2 3/0.13 um, T7 8/0.13 um throughout
+.. list-table::
    :header-rows: 1
+   :widths: 4 22 12 24 6 24 8 8 12
 
-   * - T5, T6
-     - T3, T4
-     - CT
-     - Inverter P / N
-     - Delay ss_cold, ps
-     - Wrong at ss_cold
-     - ff_hot, fJ
-     - Offset sigma, mV
-   * - 8/0.3
-     - 5/0.3
-     - 1
-     - 1.0 / 0.5
-     - 875 / 898
-     - 17 (A not reset, 3.5 mV left)
-     - 310
-     - not run
-   * - 8/0.3
-     - 5/0.3
-     - 2
-     - 1.0 / 0.5
-     - 895 / 891
-     - 0 (0 at all seven corners)
-     - 310
-     - not run
-   * - 8/0.5
-     - 5/0.2
-     - 2
-     - 0.5 / 1.0
-     - 1062 / 1055
-     - 33
-     - 276
-     - not run, 310.5 um2
-   * - 8/0.3
-     - 5/0.2
-     - 2
-     - 0.5 / 1.0
-     - 1017 / 1006
-     - 1
-     - 253
-     - not run
-   * - 6/0.5
-     - 5/0.3
-     - 2
-     - 1.0 / 0.5
-     - 937 / 944
+   * - #
+     - Sizes (T5 / T3 / T1 / CT / T7 / inverters P, N)
+     - Wiring
+     - Delay tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs
+     - Wrong
+     - Energy tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs
+     - Sigma, mV
+     - Area, um2
+     - Run
+   * - 1
+     - 6/0.5, 3/0.2, 2, 2, 6, 0.5, 1.0; first mirrored floorplan
+     - 12.0 / 5.3 / 7.5 / 2.9
+     - 606, 966, 1253, 556, 425, 620, 598
+     - 33 at ss_cold
+     - 131, 100, none, 220, 169, 129, 133
+     - 4.40
+     - 275.2
+     - sign-off
+   * - 2
+     - the model alone: least energy of any candidate under the offset,
+       memory and stall aims
+     -
+     -
+     -
+     - model 230 at ff_hot
+     -
+     -
+     - none
+   * - 3
+     - 8/0.3, 5/0.2, 3, 2, 8, 1.0, 0.5; first mirrored floorplan
+     - 12.9 / 5.9 / 8.5 / 3.7
+     - ss_hot 663, ss_cold 921
      - 0
-     - 318
-     - void, 15 of 40 samples glitch
-   * - 6/0.5
-     - 5/0.3
-     - 2
-     - 0.5 / 1.0
-     - 1053 / 1060
-     - 33
-     - 300
-     - 4.42
-   * - 8/0.3
-     - 5/0.3
-     - 2
-     - 0.5 / 1.0
-     - 1003 / 999
-     - 1
-     - 295
-     - 4.34
-   * - 8/0.3
-     - 5/0.3
-     - 2
-     - 1.0 / 1.0
-     - 903 / 899
+     - ff_hot 263, ss_cold 98
+     - 5.54
+     - 293.6
+     - sign-off
+   * - 4
+     - as 1; compact floorplan
+     - 7.6 / 4.1 / 7.2 / 1.4
+     - ss_cold 1166, ss_hot over 700
+     - 33 at ss_cold
+     - none at ss_cold
+     - met
+     - 228.1
+     - sign-off
+   * - 5
+     - 8/0.5, 5/0.2, 3, 2, 8, 0.5, 1.0; the loop on the model before
+       calibration
+     - 8.1 / 4.6 / 8.1 / 1.4
+     - ss_cold 958
+     - 0 at ss_hot, ss_cold
+     - ff_hot 247
+     -
+     - 293.1
+     - benches
+   * - 6
+     - 8/0.3, 7/0.3, 8, 2, 16, 2.0, 2.25 (trial Q)
+     - 9.8 / 4.6 / 9.5 / 2.1
+     - ss_hot 595, ss_cold 663
+     - 0 at ss_hot, ss_cold, ff_hot
+     - ff_hot 399
+     - 4.11
+     - 291.8
+     - benches
+   * - 7
+     - 8/0.3, 7/0.3, 8, 2.5, 12, 3.0, 3.0 (adopted)
+     - 9.9 / 4.6 / 9.1 / 2.5
+     - 436, 596, 658, 449, 348, 471, 407
      - 0
-     - 322
-     - void, 1 of 40 samples glitches
-   * - 8/0.3
-     - 5/0.3
-     - 2
-     - 0.5 / 0.5
-     - 994 / 990
-     - 1
-     - 289
-     - 4.35
+     - 256, 196, 140, 441, 347, 256, 254
+     - 4.01
+     - 291.8
+     - sign-off
+   * - 8
+     - as 7 with T1 and T2 of 5 um and inverters of 1.0/3.0
+     - 9.3 / 4.6 / 9.1 / 2.0
+     - 488, 695, 764, 489, 384, 521, 463
+     - 0
+     - 210, 164, 122, 362, 286, 210, 209
+     - 4.00
+     - 271.6
+     - sign-off, partial
+   * - 9
+     - as 7 with inverters of 1.5/1.5
+     - 9.9 / 4.6 / 9.1 / 1.8
+     - 436, 613, 682, 444, 343, 467, 411
+     - 0
+     - 219, 172, 127, 366, 293, 218, 219
+     - 4.16
+     - 291.8
+     - sign-off, partial
+   * - 10
+     - as 7 with T7 of 8 um
+     - 9.9 / 4.6 / 8.7 / 2.5
+     - 456, 625, 677, 469, 364, 493, 426
+     - 0
+     - 251, 192, 137, 433, 341, 251, 249
+     - 4.57
+     - 291.8
+     - sign-off, partial
 
-Four things follow. The 1 um charger of R17 does not reset A at ss_cold, so
-its 2 um stays. The decisions row at ss_cold needs the delay there under about
-970 ps, and every trial that gets there either uses an output PMOS of 1 um,
-whose higher threshold lets the losing output rise past VDD/2 near the trip
-point (the glitch of R15, which voids the offset bench), or T3 and T4 at
-L = 0.2 um, which costs offset. The model estimates delay within 3 to 7% and
-energy within 1 to 6% of the extracted latch here, but it puts attempt 3's
-offset 28% low and ranks T3 and T4 at 0.2 um as faster than at 0.3 um, where
-the benches give the opposite (921 against 895 ps). Every trial faster than the
-present sizes costs 250 to 320 fJ at ff_hot. The next attempt needs an offset
-model that holds T1 and T2 to their measured share, the layout's area in the
-search, and a glitch margin judged at the trip point rather than at 1 mV.
+Attempts 1 to 3 are those of the first mirrored floorplan, where A carried
+12 fF of wiring and no sizing met the delay row with the offset row. Attempt 4
+is the compact floorplan with the first sizes: A's wiring fell to 7.6 fF, but
+the devices stayed too small. Some sixty trial layouts of the compact floorplan
+(bench runs of 2026-12-25) then mapped the delay at ss_cold against the sizes.
+T3 and T4 wider at L of 0.3 um help (5 and 6 um gave 762 and 741 ps with T1 and
+T2 of 4 um, T7 of 12 um and inverters of 1.0/1.0 um; 6 and 7 um gave 694 and
+675 ps with T1 and T2 of 5 um, T7 of 16 um and inverters of 1.25/1.0 um). At
+0.2 um they are slower at ss_cold (the kit's reverse short-channel effect) and
+at 0.5 um their gates load A too much. T7 beyond 16 um and the input pair
+beyond 8 um bring little. The inverters' ratio sets the delay most, and the
+metastable aim above bounds it. Attempt 7 is the
+loop's settled choice and is adopted.
+
+Attempts 8 to 10 aim at the energy row from the split below. Smaller T1 and T2
+cut their stall current but lower the balanced state, so the inverters must be
+skewed further and the delay row fails at ss_cold (764 ps); smaller inverters
+cut their crowbar current for 74 fJ at ff_hot and keep the delay row with 18 ps
+to spare, but their outputs sit at 0.43 VDD at the balanced state, over the
+search's 0.35 VDD aim (its 40 samples were all counted); a smaller T7 saves
+8 fJ and costs offset. The least energy at ff_hot of any compact trial that met
+the delay row was 324 fJ, on a trial whose outputs sit at 0.90 VDD at the
+balanced state, and 366 fJ (attempt 9) among those that also pass the offset
+rows. With the analysis of R16 (T1, T2 and
+the chargers alone take 321 fJ of the adopted 441 fJ) the energy row is out of
+reach for this topology and offset, and it stays listed with its best figure.
 
 Energy by branch
 ~~~~~~~~~~~~~~~~
@@ -555,80 +659,62 @@ its connections. The 10 fF loads have their own sources, and their charge is
 taken out of the inverters' part. The parts must add up to ``energy_fj`` within
 2%, and a device on VDD of no known role fails the run.
 
-.. list-table:: Energy per decision of the present 9T by branch, fJ (runs of 2026-12-25 on its extracted netlist)
+.. list-table:: Energy per decision by branch, fJ (runs of 2026-12-25 on the extracted netlists)
    :header-rows: 1
 
    * - Part
-     - ff_hot
-     - tt
+     - first mirrored build, ff_hot
+     - first mirrored build, tt
+     - adopted compact 9T, ff_hot
    * - T1 and T2
      - 106.7
      - 52.7
+     - 221.4
    * - CT1 and CT2
      - 68.5
      - 52.7
+     - 100.0
    * - inverter PMOS, less the load
      - 27.1
      - 11.5
+     - 101.8
    * - 10 fF loads
      - 17.4
      - 14.3
+     - 17.4
    * - wiring and dummies
+     - 0.0
      - 0.0
      - 0.0
    * - sum, equal to ``energy_fj``
      - 219.7
      - 131.3
+     - 440.5
 
 The capacitive count of the plan's budget (A 71 fJ, outputs 25, B 20, tail 8,
-124 fJ at 1.32 V) agrees with the same count on the extracted latch, in which
-each net's capacitance (from a 1 MHz AC run with the switching nets at VDD/2)
-is charged by the swing it makes in the bench: A 66.6 fJ, outputs 25.9, B 14.2,
-tail 11.2, 117.8 fJ in all at ff_hot. The chargers' 68.5 fJ is the losing A node
-and B and tail refilled. The remaining 102 fJ is current, most of it through T1
-and T2 while A stalls near mid-rail (the winner's dip of about 0.68 V accounts
-for some 23 fJ of their 107 fJ), and about 19 fJ of short-circuit current in the
-inverters. So the stall of A, not the wiring, is the largest part, and the next
-attempts aim there (T1 and T2 against T3 and T4, the inverters' switching
-threshold). A capacitor from VDD to a switching net returns its charge within
-the period, so the wiring part is near zero by construction and its cost shows
-in the device that recharges the other net.
-
-Compact floorplan trial
-~~~~~~~~~~~~~~~~~~~~~~~
-
-A first try at the compact 9T floorplan was drawn and extracted but not
-adopted, and no sign-off run was made on it. Its rows from the bottom up were
-T7 upside down (tail track above it, CLK below), IN1 with T3 and T4 upside down
-and IN2, the input pair, IP1 with T1 and T2 and IP2, and CT1 and CT2 by the axis
-under the n-well tie. B and the gate pins of T3 and T4 then share one channel
-with T5's tracks, and CLK climbed the axis on Metal4 over both crossings. With
-the searched sizes (T7 in eight fingers) it was 13.42 um by 21.79 um
-(292.4 um2), clean in DRC and LVS, and its extracted wiring was 9.86 fF on a_p,
-4.74 fF on B, 10.5 fF on tail and 1.86 fF on each output. Quick runs of the
-project's decks on that netlist (``phalatch.benches``, not a sign-off) gave
-207.7 fJ at ff_hot, a delay of 1389 ps at +1 mV and 1086 ps at -1 mV at
-ss_cold, 33 of 34 decisions wrong at ss_cold and a trip point of +0.50 mV at
-tt. With T3 and T4 upside down the two crossings are no longer drawn alike, so
-the twist no longer balances A against A', and a VSS spine 0.7 um from one
-crossing's Metal3 leg alone added 0.09 fF between a_p and VSS. Spines kept
-1.3 um from the axis brought the trip point to -0.34 mV at tt, but it stayed at
--0.53 mV at ss_hot and -0.70 mV at ff_hot, past the 0.5 mV row, and the router
-could no longer reach every track once the devices grew to the sizes of R17. Most of A's wiring is local to the
-devices (A to VDD 3.5 fF and A to B 1.85 fF are the drain strips beside their
-sources and tracks), so shorter spines alone bring little. The trial is
-recorded here so that the next one starts from these figures.
+124 fJ at 1.32 V) agrees with the same count on the first mirrored build, in
+which each net's capacitance (from a 1 MHz AC run with the switching nets at
+VDD/2) is charged by the swing it makes in the bench: A 66.6 fJ, outputs 25.9,
+B 14.2, tail 11.2, 117.8 fJ in all at ff_hot. On the adopted 9T the same count
+gives 287.2 fJ and the swings 179.7 fJ, so 153 to 261 fJ of the 440.5 fJ is
+current: through T1 and T2 while A stalls near mid-rail, and through the 3 um
+inverters while their input passes the threshold. A capacitor from VDD to a
+switching net returns its charge within the period, so the wiring part is near
+zero by construction and its cost shows in the device that recharges the other
+net.
 
 The tail fault
 ~~~~~~~~~~~~~~
 
-Doubling T7's L moves the 9T's delay by 0.8% at ss_cold (1252.6 to 1262.6 ps)
-and 2.8% at ss_hot (965.6 to 992.9 ps), and the 11T's by 1.0% at ss_cold
-(966.4 to 976.5 ps). The delay row fails without the fault, so tail_l_doubled
-cannot be caught there and is listed. Each variant's datasheet delay row
+Doubling T7's L moves the adopted 9T's delay by 0.7% at ss_cold (657.6 to
+662.5 ps) and 4.8% at ss_hot (596.4 to 624.8 ps), bench runs of 2026-12-25 on
+the extracted layout with T7 at 0.26 um; the 11T's moves by 1.0% at ss_cold
+(966.4 to 976.5 ps). The 9T meets the delay row with the fault too, so
+tail_l_doubled cannot be caught there and stays listed with both delays; the
+design is not slowed to catch it. Each variant's datasheet delay row
 (``delay_datasheet``, our own, in ``signoff/strongarm_datasheet_$variant.toml``)
-is set at the worst corner's delay plus 0.4% (1258 ps) or 0.5% (971 ps), and
-tail_l_doubled_datasheet must fail it.
+is set at the worst corner's delay plus 0.5% (661 ps for the 9T, 971 ps for the
+11T), and tail_l_doubled_datasheet must fail it.
 
 Offset
 ------
@@ -643,9 +729,11 @@ latch would not resolve, so the figures fall on a 0.25 mV grid. A ramp with no
 crossing, two crossings or an unresolved decision is an error, and a ramp whose
 crossing decision is unresolved is run once more half a step over.
 
-Without mismatch the bench gives 0.0000 mV on the extracted 9T latch at tt,
-where the trip bench gives 0.0195 mV, and a 3 mV source in series with INP
-moves it by -3.000 mV on the schematic (``tests/test_offset.py``).
+Without mismatch the bench gave 0.0000 mV on the first mirrored 9T at tt, where
+the trip bench gave 0.0195 mV, and a 3 mV source in series with INP moves it by
+-3.000 mV on the schematic (``tests/test_offset.py``). A sample is refused when
+both outputs rise past VDD/2 in one decision, which is what sets the metastable
+aim of the sizing.
 
 .. list-table:: Offset at tt over 40 samples after extraction
    :header-rows: 1
@@ -654,17 +742,23 @@ moves it by -3.000 mV on the schematic (``tests/test_offset.py``).
      - Sigma, mV
      - Mean, mV
      - Half-width fault, mean
-   * - strongarm-9t, 2026-12-25
+   * - strongarm-9t, first mirrored floorplan, 2026-12-25
      - 4.40
      - +0.03
      - +83.4 mV
+   * - strongarm-9t, compact floorplan, adopted sizes, 2026-12-25
+     - 4.01
+     - -1.41
+     - +84.8 mV
    * - strongarm-11t, 2026-12-25
      - 3.03
      - +0.00
      - +94.8 mV
 
-Both rows are met, with little margin on sigma: 40 samples leave the sigma
-uncertain by about 11%. The half_width_input fault (T5 at half width in the
+Both rows are met. 40 samples leave the sigma uncertain by about 11% and the
+mean by about 0.6 mV, so the adopted 9T's mean of -1.41 mV is 2.2 standard
+errors from zero while its trip bench gives -0.012 mV at tt; the 500 samples
+below give +0.23 mV. The half_width_input fault (T5 at half width in the
 sizing, drawn as it reads and clean in LVS) is caught by the offset_mean row
 with the figure past its limit in both runs.
 
@@ -676,38 +770,40 @@ with the figure past its limit in both runs.
      - Sizing's estimate, mV
      - Ratio
    * - T5, T6
-     - 3.61
-     - 3.30
-     - 1.09
+     - 3.68
+     - 3.60
+     - 1.02
    * - T3, T4
-     - 1.90
-     - 1.96
-     - 0.97
+     - 0.82
+     - 0.93
+     - 0.88
    * - T1, T2
-     - 1.72
-     - 0.99
-     - 1.74
+     - 2.05
+     - 1.26
+     - 1.63
    * - all three, root-sum-square
-     - 4.42
-     - 3.96
-     - 1.12
+     - 4.29
+     - 3.93
+     - 1.09
 
 These come from ``python3 -m phalatch.characterise.montecarlo pairs`` on the
-extracted 9T netlist of the first searched layout, with the trip bench and
-``mm_ok=0`` on every device outside the pair. The model's share of T1 and T2 is
-low by 1.74, since it divides their threshold mismatch by the whole
-amplification gain, and this is listed as a miss in ``signoff/pending``.
+extracted adopted 9T (run of 2026-12-25), with the trip bench and ``mm_ok=0``
+on every device outside the pair, and the estimates are the 9T model's
+(``phalatch.sizing.search.offset``). Its share of T1 and T2 is low by 1.63, and
+this is listed as a miss in ``signoff/pending``. On the first mirrored build the same run gave 3.61, 1.90
+and 1.72 mV.
 
-``make mc`` ran 500 samples of the offset bench at tt on the extracted 9T
-latch on 2026-12-25 (``signoff sim signoff/strongarm.toml offset --samples
-500``, 6 cores, about 32 minutes). The mean was +0.376 mV and the sigma
-4.112 mV, both within the rows' limits.
+``make mc MC_CORES=8`` ran 500 samples of the offset bench at tt on the
+extracted adopted 9T on 2026-12-25 (``signoff sim signoff/strongarm.toml offset
+--samples 500``, 8 cores, 22 minutes). Every sample was counted; the mean was
++0.226 mV and the sigma 4.109 mV, both within the rows' limits. On the first
+mirrored build the same run gave +0.376 and 4.112 mV.
 
 .. figure:: strongarm_9t_offset_histogram.png
    :width: 60%
 
-   Offset of the 9T latch at tt over 500 samples, from that run, with a
-   Gaussian of the same mean and sigma.
+   Offset of the adopted 9T latch at tt over 500 samples, from that run, with
+   a Gaussian of the same mean and sigma.
 
 Benches
 -------

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from phalatch import devices, kit, prims, sizing
-from phalatch.sizing import phases, report, sweeps
+from phalatch.sizing import couplings, phases, report, search, sweeps
 
 
 class OutputError(Exception):
@@ -110,8 +110,12 @@ def _block(arguments):
     result = strongarm.build(arguments.variant, arguments.out)
     print(sizing.format_table(result.table))
     print()
-    print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS),
-                                              variant=arguments.variant)))
+    if arguments.variant == "9t":
+        adopted = couplings.read_adopted(search.ADOPTED)
+        print(report.figures_table(search.evaluate(sizing.read_sizes("9t"), adopted)))
+    else:
+        print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS),
+                                                  variant=arguments.variant)))
     print()
     print(f"area {result.area_um2:.1f} um2 ({result.width_um:.2f} x {result.height_um:.2f} um, guard ring included)")
     print(f"wrote {result.gds}, {result.netlist}")

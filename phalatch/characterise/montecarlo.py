@@ -16,7 +16,7 @@ from phalatch import kit as kits
 from phalatch import sizing
 from phalatch import spice
 from phalatch.characterise import compare
-from phalatch.sizing import phases
+from phalatch.sizing import couplings, search
 
 ROOT = benches.ROOT
 CONFIG = ROOT / "signoff" / "strongarm.toml"
@@ -409,7 +409,7 @@ def main(argv=None) -> int:
             pairs = list(dict.fromkeys(arguments.pair or PAIRS))
             start = time.monotonic()
             offsets = run_pairs(pairs, arguments.netlist, arguments.samples, arguments.out, arguments.jobs)
-            predicted = phases.budget(sizing.read_sizes("9t"), "tt").offset
+            predicted = search.offset(sizing.read_sizes("9t"), couplings.read_adopted(search.ADOPTED))[0]
             lines = pair_lines(offsets, predicted)
             lines.append(f"{len(pairs) * arguments.samples} runs in {time.monotonic() - start:.0f} s "
                          f"with {arguments.jobs} at a time")

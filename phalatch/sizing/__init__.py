@@ -69,7 +69,7 @@ def from_sizes(sizes, variant="9t"):
         Device("IP1", "pmos", s.inverter_p_w, 0.13, 1, "OUTP", "a_p", "VDD", "VDD",
                "output inverter for the 10 fF load"),
         Device("IN1", "nmos", s.inverter_n_w, 0.13, 1, "OUTP", "a_p", "VSS", "VSS",
-               "output inverter, small NMOS so A sees little load"),
+               "output inverter, NMOS that keeps the outputs low at the metastable level of A"),
         Device("IP2", "pmos", s.inverter_p_w, 0.13, 1, "OUTN", "a_n", "VDD", "VDD", "mirror of IP1"),
         Device("IN2", "nmos", s.inverter_n_w, 0.13, 1, "OUTN", "a_n", "VSS", "VSS", "mirror of IN1"),
     ]

@@ -33,6 +33,15 @@ TOLERANCE_V = 1e-9
 
 CAPACITANCES = ("cgg_on", "cgg_mid", "cgg_off", "cdd_off", "cdd_on")
 
+# The kit's device models: 1 is the pre-layout estimate that schematic decks use, 0 the model that
+# extracted netlists carry, with about 9 nm less gate overlap at each edge
+PRE_LAYOUTS = (0, 1)
+
+# Finger widths in um that a device is swept at. The kit's NMOS carries some 36% more current per um
+# as one finger 4 um wide than as one 1 um wide (ss_cold, L = 0.3 um, moderate inversion), rising about
+# as ln W, so a device is taken from the two swept widths either side of its own finger, in ln W
+WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+
 # Raise this when the deck's output or the cache format changes
 FORMAT = 1
 
@@ -80,6 +89,8 @@ class Device:
     id_grid: tuple = field(repr=False)
     gm_grid: tuple = field(repr=False)
     gds_grid: tuple = field(repr=False)
+    pre_layout: int = 1
+    w: float = 1.0
 
     @property
     def grid_top(self) -> float:
@@ -162,7 +173,7 @@ def grid_count(vdd: float) -> int:
     return math.ceil(vdd / GRID_STEP - 1e-6) + 1
 
 
-def deck(kind: str, l: float, corner: Corner, kit: kits.Kit) -> str:
+def deck(kind: str, l: float, corner: Corner, kit: kits.Kit, pre_layout: int = 1, w: float = 1.0) -> str:
     sign = 1 if kind == "nmos" else -1
     model = f"sg13_lv_{kind}"
     instance = f"@n.xm1.n{model}"
@@ -172,13 +183,21 @@ def deck(kind: str, l: float, corner: Corner, kit: kits.Kit) -> str:
     def volts(value: float) -> str:
         return f"{sign * value + 0.0:.6g}"
 
+    # The 1 um pre-layout deck is written exactly as before the model and width choices existed, so its
+    # cache keys hold. Currents and capacitances are per um of width whatever the finger width
+    title = f"* {model}, W = {w:g} um, L = {l:g} um, {corner.name}"
+    element = f"xm1 d g 0 0 {model} w={w:g}u l={l:g}u ng=1"
+    if pre_layout == 0:
+        title += ", pre_layout=0"
+        element += " pre_layout=0"
+    per_um = "" if w == 1.0 else f" / {w:g}"
     lines = [
-        f"* {model}, W = 1 um, L = {l:g} um, {corner.name}",
+        title,
         f".lib {models_path(kit)} mos_{corner.process}",
         f".temp {corner.temp:g}",
         "vd d 0 0",
         "vg g 0 0",
-        f"xm1 d g 0 0 {model} w=1u l={l:g}u ng=1",
+        element,
         ".control",
         f"save v(g) v(d) i(vd) i(vg) {instance}[gm] {instance}[gds]",
         "set wr_singlescale",
@@ -186,12 +205,12 @@ def deck(kind: str, l: float, corner: Corner, kit: kits.Kit) -> str:
         "",
         "* current, gm and gds grid",
         f"dc vd 0 {volts(top)} {volts(GRID_STEP)} vg 0 {volts(top)} {volts(GRID_STEP)}",
-        f"wrdata grid.txt v(g) v(d) i(vd) {instance}[gm] {instance}[gds]",
+        f"wrdata grid.txt v(g) v(d) i(vd){per_um} {instance}[gm]{per_um} {instance}[gds]{per_um}",
         "",
         "* threshold sweep",
         f"alter vd dc = {volts(THRESHOLD_VDS)}",
         f"dc vg 0 {volts(corner.vdd)} {volts(THRESHOLD_STEP)}",
-        "wrdata threshold.txt v(g) i(vd)",
+        f"wrdata threshold.txt v(g) i(vd){per_um}",
     ]
 
     # Capacitances, one AC source at a time
@@ -210,7 +229,7 @@ def deck(kind: str, l: float, corner: Corner, kit: kits.Kit) -> str:
             f"alter v{terminal} acmag = 1",
             f"alter v{other} acmag = 0",
             f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-            f"let {name} = imag(-i(v{terminal})) / (2 * pi * {AC_FREQUENCY:g})",
+            f"let {name} = imag(-i(v{terminal})) / (2 * pi * {AC_FREQUENCY:g}){per_um}",
             f"print {name}",
         ]
     lines += [".endc", ".end"]
@@ -289,12 +308,18 @@ def cache_key(deck_text: str, tools: bytes) -> str:
 
 
 # Public entry points
-def device(kind: str, l: float, corner: str, cache=None) -> Device:
+def device(kind: str, l: float, corner: str, cache=None, pre_layout: int = 1, w: float = 1.0) -> Device:
     l = length(l)
-    return devices([kind], [l], [corner], cache, workers=1)[(kind, l, corner)]
+    return devices([kind], [l], [corner], cache, workers=1, pre_layout=pre_layout, w=w)[(kind, l, corner)]
 
 
-def devices(kinds, lengths, corners, cache=None, workers=2) -> dict:
+def stem_of(kind: str, l: float, corner: str, key: str, pre_layout: int, w: float = 1.0) -> str:
+    model = "" if pre_layout == 1 else "extracted_"
+    finger = "" if w == 1.0 else f"w{w:g}_"
+    return f"{kind}_{l:g}_{corner}_{model}{finger}{key}"
+
+
+def devices(kinds, lengths, corners, cache=None, workers=2, pre_layout: int = 1, w: float = 1.0) -> dict:
     kinds = [kinds] if isinstance(kinds, str) else list(kinds)
     lengths = [lengths] if isinstance(lengths, (int, float)) else list(lengths)
     corners = [corners] if isinstance(corners, str) else list(corners)
@@ -306,6 +331,9 @@ def devices(kinds, lengths, corners, cache=None, workers=2) -> dict:
     for corner in corners:
         if corner not in CORNERS:
             raise ValueError(f"unknown corner {corner!r}: use one of {', '.join(CORNERS)}")
+    if pre_layout not in PRE_LAYOUTS or isinstance(pre_layout, bool):
+        raise ValueError(f"pre_layout must be 0 (extracted) or 1 (schematic), got {pre_layout!r}")
+    w = width(w)
     lengths = [length(l) for l in lengths]
 
     kit = kits.load()
@@ -315,18 +343,18 @@ def devices(kinds, lengths, corners, cache=None, workers=2) -> dict:
     jobs = {}
     found = {}
     for kind, l, corner in order:
-        text = deck(kind, l, CORNERS[corner], kit)
-        stem = f"{kind}_{l:g}_{corner}_{cache_key(text, tools)}"
+        text = deck(kind, l, CORNERS[corner], kit, pre_layout, w)
+        stem = stem_of(kind, l, corner, cache_key(text, tools), pre_layout, w)
         path = folder / f"{stem}.json"
         if path.exists():
-            found[(kind, l, corner)] = read_cache(path, kind, l, CORNERS[corner])
+            found[(kind, l, corner)] = read_cache(path, kind, l, CORNERS[corner], pre_layout, w)
         else:
             jobs[(kind, l, corner)] = (text, stem, path)
 
     # One thread and one run folder per sweep
     def sweep_one(item):
         (kind, l, corner), (text, stem, path) = item
-        result = sweep(kind, l, CORNERS[corner], text, folder / "runs" / stem, kit)
+        result = sweep(kind, l, CORNERS[corner], text, folder / "runs" / stem, kit, pre_layout, w)
         write_cache(path, result)
         return (kind, l, corner), result
 
@@ -345,8 +373,18 @@ def length(l) -> float:
     raise ValueError(f"L = {l!r} um is not swept: use one of {swept}")
 
 
+def width(w) -> float:
+    if isinstance(w, (int, float)) and not isinstance(w, bool):
+        for swept in WIDTHS:
+            if abs(w - swept) < 1e-9:
+                return swept
+    swept = ", ".join(f"{swept:g}" for swept in WIDTHS)
+    raise ValueError(f"W = {w!r} um is not a swept finger width: use one of {swept}")
+
+
 # Sweep and read back
-def sweep(kind: str, l: float, corner: Corner, text: str, folder: Path, kit: kits.Kit) -> Device:
+def sweep(kind: str, l: float, corner: Corner, text: str, folder: Path, kit: kits.Kit,
+          pre_layout: int = 1, w: float = 1.0) -> Device:
     folder = Path(folder)
 
     # A failed earlier run may have left its tables here, and they must not be read as this run's
@@ -354,7 +392,8 @@ def sweep(kind: str, l: float, corner: Corner, text: str, folder: Path, kit: kit
         (folder / name).unlink(missing_ok=True)
 
     result = spice.run(text, folder, kit)
-    label = f"{kind} L = {l:g} um at {corner.name}"
+    label = (f"{kind} L = {l:g} um at {corner.name}" + ("" if pre_layout == 1 else ", pre_layout=0")
+             + ("" if w == 1.0 else f", W = {w:g} um"))
     missing = [name for name in CAPACITANCES if name not in result.values]
     if missing:
         raise SpiceError(f"the sweep of {label} printed no {', '.join(missing)} in {folder}", result.log)
@@ -401,6 +440,8 @@ def sweep(kind: str, l: float, corner: Corner, text: str, folder: Path, kit: kit
         id_grid=tuple(map(tuple, id_grid)),
         gm_grid=tuple(map(tuple, gm_grid)),
         gds_grid=tuple(map(tuple, gds_grid)),
+        pre_layout=pre_layout,
+        w=w,
     )
 
 
@@ -461,6 +502,8 @@ def write_cache(path: Path, device: Device) -> None:
         "corner": device.corner,
         "vdd": device.vdd,
         "temp": device.temp,
+        "pre_layout": device.pre_layout,
+        "w": device.w,
         "vth": device.vth,
         **{name: getattr(device, name) for name in CAPACITANCES},
         "grid_step": device.grid_step,
@@ -473,7 +516,7 @@ def write_cache(path: Path, device: Device) -> None:
     os.replace(temporary, path)
 
 
-def read_cache(path: Path, kind: str, l: float, corner: Corner) -> Device:
+def read_cache(path: Path, kind: str, l: float, corner: Corner, pre_layout: int = 1, w: float = 1.0) -> Device:
     def garbled(reason: str) -> CacheError:
         return CacheError(f"cache file {path} is garbled: {reason}; delete it to sweep again")
 
@@ -491,6 +534,16 @@ def read_cache(path: Path, kind: str, l: float, corner: Corner) -> Device:
     for name, value in expected.items():
         if entry.get(name) != value:
             raise garbled(f"{name} is {entry.get(name)!r}, expected {value!r}")
+
+    # Entries written before the model was recorded are all pre-layout ones
+    model = entry.get("pre_layout", 1)
+    if model != pre_layout or isinstance(model, bool):
+        raise garbled(f"pre_layout is {model!r}, expected {pre_layout!r}")
+
+    # and before the finger width was, 1 um ones
+    finger = entry.get("w", 1.0)
+    if not is_number(finger) or finger != w:
+        raise garbled(f"w is {finger!r}, expected {w!r}")
 
     numbers = {}
     for name in ("vth", *CAPACITANCES, "grid_step"):
@@ -520,4 +573,98 @@ def read_cache(path: Path, kind: str, l: float, corner: Corner) -> Device:
         kind=kind, l=l, corner=corner.name, vdd=corner.vdd, temp=corner.temp,
         **numbers,
         id_grid=grids["id"], gm_grid=grids["gm"], gds_grid=grids["gds"],
+        pre_layout=pre_layout, w=w,
     )
+
+
+# Body effect: the threshold with the source above the bulk
+
+BODY_VSB = (0.0, 0.1, 0.2, 0.4, 0.6)
+
+
+@dataclass(frozen=True)
+class Body:
+    kind: str
+    l: float
+    corner: str
+    w: float
+    vsb: tuple
+    vth: tuple
+
+    def shift(self, vsb: float) -> tuple[float, float]:
+        """Threshold rise over its value at Vsb = 0, and its slope, linear between the swept points."""
+        points = list(zip(self.vsb, self.vth))
+        vsb = max(vsb, 0.0)
+        for (low, below), (high, above) in zip(points, points[1:]):
+            if vsb <= high or high == self.vsb[-1]:
+                slope = (above - below) / (high - low)
+                return below - self.vth[0] + slope * (vsb - low), slope
+        raise ValueError(f"no swept body bias in {self.vsb}")
+
+
+def body_deck(kind: str, l: float, corner: Corner, kit: kits.Kit, w: float) -> str:
+    sign = 1 if kind == "nmos" else -1
+    model = f"sg13_lv_{kind}"
+    lines = [
+        f"* {model}, W = {w:g} um, L = {l:g} um, {corner.name}, pre_layout=0, threshold against body bias",
+        f".lib {models_path(kit)} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+    ]
+    for index, vsb in enumerate(BODY_VSB):
+        lines += [
+            f"vd{index} d{index} 0 {sign * THRESHOLD_VDS:g}",
+            f"vg{index} g{index} 0 0",
+            f"vb{index} b{index} 0 {-sign * vsb:g}",
+            f"xm{index} d{index} g{index} 0 b{index} {model} w={w:g}u l={l:g}u ng=1 pre_layout=0",
+        ]
+    lines += [".control", "set wr_singlescale", "option numdgt=10"]
+    for index, _ in enumerate(BODY_VSB):
+        lines += [
+            f"dc vg{index} 0 {sign * corner.vdd:.6g} {sign * THRESHOLD_STEP:g}",
+            f"wrdata body{index}.txt v(g{index}) i(vd{index}) / {w:g}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def body(kind: str, l: float, corner: str, w: float = 1.0, cache=None) -> Body:
+    """Threshold of the extracted model's device at each of BODY_VSB, cached beside the sweeps."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind {kind!r}: use one of {', '.join(KINDS)}")
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}: use one of {', '.join(CORNERS)}")
+    l, w = length(l), width(w)
+    kit = kits.load()
+    text = body_deck(kind, l, CORNERS[corner], kit, w)
+    stem = f"body_{kind}_{l:g}_{corner}_w{w:g}_{cache_key(text, tool_digest(kit))}"
+    folder = Path(CACHE if cache is None else cache)
+    path = folder / f"{stem}.json"
+    if path.exists():
+        try:
+            entry = json.loads(path.read_text())
+            found = Body(kind, l, corner, w, tuple(entry["vsb"]), tuple(entry["vth"]))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CacheError(f"cache file {path} is garbled: {error}; delete it to sweep again") from None
+        if found.vsb != BODY_VSB or len(found.vth) != len(BODY_VSB) or not all(map(is_number, found.vth)):
+            raise CacheError(f"cache file {path} is garbled: expected a threshold at each of {BODY_VSB} V")
+        return found
+
+    run_folder = folder / "runs" / stem
+    for index, _ in enumerate(BODY_VSB):
+        (run_folder / f"body{index}.txt").unlink(missing_ok=True)
+    result = spice.run(text, run_folder, kit)
+    sign = 1 if kind == "nmos" else -1
+    label = f"{kind} L = {l:g} um, W = {w:g} um at {corner}"
+    criterion = THRESHOLD_CURRENT * THRESHOLD_L / l
+    thresholds = []
+    for index, vsb in enumerate(BODY_VSB):
+        points = [(sign * vgs, -sign * current)
+                  for vgs, current in read_table(run_folder / f"body{index}.txt", 3, result.log)]
+        thresholds.append(threshold_voltage(points, criterion, f"{label}, Vsb = {vsb:g} V", result.log))
+    found = Body(kind, l, corner, w, BODY_VSB, tuple(thresholds))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    temporary.write_text(json.dumps({"format": FORMAT, "kind": kind, "l": l, "corner": corner, "w": w,
+                                     "vsb": list(BODY_VSB), "vth": thresholds}))
+    os.replace(temporary, path)
+    return found
