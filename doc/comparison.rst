@@ -10,6 +10,15 @@ them on the paper's benches. The paper's gains are printed beside ours as a
 comparison only. They come from 90 nm and 32 nm processes and never serve as a
 pass mark here.
 
+The figures below are those of the first mirrored 9T. The compact 9T of the
+clean-clone CI run of 2026-12-25 (commit 205934a) is faster than the 11T of the
+same run at six corners (658 against 968 ps at ss_cold, 436 against 547 ps at
+tt) and 0.2 ps slower at ff_hot, and draws more energy (441 against 217 fJ at
+ff_hot), but ``make compare`` refuses those runs: the 9T's vcm bench gives no
+energy at VCM 1.0 V, where its systematic offset is -0.98 mV and its -1 mV
+decisions at 250 MHz go wrong. The two are to be compared again once the 11T
+has its compact floorplan.
+
 All figures below come from the sign-off runs of 2026-12-25,
 ``signoff run signoff/strongarm.toml -D variant=9t`` and ``-D variant=11t``,
 read from their reports by ``make compare`` (``phalatch.characterise.compare``),

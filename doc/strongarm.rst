@@ -222,6 +222,12 @@ adopted sizes.
      - -0.004
      - -0.020
 
+Outside the specification's common mode the balance is weaker. At VCM 1.0 V the
+trip bench gives -0.98 mV on the adopted 9T at tt (a run of 2026-12-25 with the
+deck's VCM changed), where the input pair conducts hard and the amplification
+gain that divides every imbalance is small, and at 250 MHz its -1 mV decisions
+after +1 mV ones go wrong.
+
 The ``capmatch`` bench compares the wiring capacitance of every mirrored net and
 each of its couplings. On the compact 9T the totals of a_p and a_n differ by
 0.01 fF and the largest difference, 0.039 fF, is a_p to VDD against a_n to VDD,
@@ -856,10 +862,7 @@ evaluation phase while the loser stays below VDD/2 throughout.
 The times are wall-clock of ``signoff sim signoff/strongarm.toml BENCH
 --corner tt``, which includes about 1.5 s of extraction, on this 8-core machine
 on 2026-12-25, the first six on the 9T latch with the first searched layout and
-the last five as the runs that added those benches reported them. The CI run of
-2026-12-25 took 612 s for the whole strongarm-9t run with its faults and 650 s
-for strongarm-11t, most of it the offset bench's 40 samples and the
-half-width fault's 40 more. With the two geometry faults added, a later CI run
-on a clean clone the same day took 719 s and 892 s, of which the half-width
-fault took 563 s and 684 s and each geometry fault 7 to 10 s, and the whole
-job 1892 s.
+the last five as the runs that added those benches reported them. In the
+clean-clone CI run of 2026-12-25 at commit 205934a the strongarm-9t run with its
+faults took 1206 s (the faults 814 s) and strongarm-11t 1149 s, and the whole
+job 2713 s.

@@ -15,10 +15,10 @@ make test        # the tests
 | Command | Needs | Time on 8 cores | Time on 2 cores |
 |---|---|---|---|
 | `make setup` | pip and PyPI | under a minute | under a minute |
-| `make signoff` | `make setup` | about 13 minutes | about 18 minutes |
-| `make test` | `make setup` | about 3.5 minutes | not measured |
+| `make signoff` | `make setup` | about 20 minutes | not measured |
+| `make test` | `make setup` | about 5.5 minutes | not measured |
 
-`make signoff` runs the phase search into `build/sizing/`, draws the latch into `build/strongarm_9t/` and runs `signoff run signoff/strongarm.toml` on it, with DRC, LVS, RC extraction, every bench at the seven locked corners and the planted faults. `JOBS` sets how many simulations the sign-off starts at once (signoff's `-j`) and defaults to the machine's cores, as in `make signoff JOBS=2`. `make signoff-prims` does the same for the primitives' sign-off cells. The 2-core time is a fresh clone's `make signoff JOBS=2` held to two cores with `taskset` (1064 s, 2026-12-25). The 8-core times come from `.ci/run` on a clean clone of 2026-12-25 (731 s for the 9T's sign-off after about a minute of sizing and layout, 200 s for `make test`), while other simulations held two of the cores.
+`make signoff` runs the sizing search into `build/sizing/`, draws the latch into `build/strongarm_9t/` and runs `signoff run signoff/strongarm.toml` on it, with DRC, LVS, RC extraction, every bench at the seven locked corners and the planted faults. `JOBS` sets how many simulations the sign-off starts at once (signoff's `-j`) and defaults to the machine's cores, as in `make signoff JOBS=2`. `make signoff-prims` does the same for the primitives' sign-off cells. The 8-core times come from `.ci/run` on a clean clone of 2026-12-25 at commit 205934a (1206 s for the 9T's `make signoff`, about 90 s of it the sizing search and 814 s the planted faults, 325 s for `make test`; the whole job 2713 s). The 2-core time was 1064 s for the first mirrored 9T (a fresh clone's `make signoff JOBS=2` held to two cores with `taskset`) and has not been measured for the compact 9T, whose sign-off runs longer.
 
 `signoff` is the project's sign-off tool, and the project cannot be signed off without it. It runs DRC, LVS and RC extraction and simulates the benches on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that the block is not signed off yet: everything that failed is listed in `signoff/pending`, which holds every figure not met and every part not built yet. `SIGNOFF FAIL` means something failed that is not listed.
 
