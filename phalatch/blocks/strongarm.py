@@ -63,7 +63,8 @@ class Build:
     table: list
 
 
-def _primitives(layout, table, cache, variant="9t"):
+def _primitives(layout, table, cache):
+    """The 11T's rows from the bottom up, left to right; the n-well rows come last."""
     sizes = sizing.by_name(table)
     common = dict(layout=layout, labels=False, cache=cache)
 
@@ -82,39 +83,22 @@ def _primitives(layout, table, cache, variant="9t"):
                              wb=second.w, name=f"{CELL}_{a.lower()}{b.lower()}", **options, **common)
         return Placed(a + b, primitive, pins)
 
-    # a_p crosses on Metal2 at the PMOS pair and on Metal3 at the NMOS pair
+    # a_n crosses on Metal2 at the NMOS pair and a_p at the PMOS pair
     latch_p = pair(prims.cross_coupled, "T1", "T2", {"DA": "a_p", "DB": "a_n", "S": "VDD", "B": "VDD"},
                    sources="common", metal2="DA")
-    if variant == "11t":
-        latch_n = pair(prims.cross_coupled, "T3", "T4",
-                       {"DA": "a_p", "DB": "a_n", "SA": "b_p", "SB": "b_n", "B": "VSS"},
-                       sources="split", metal2="DB")
-        inputs = pair(prims.diff_pair, "T5", "T6",
-                      {"DA": "b_p", "DB": "b_n", "GA": "INP", "GB": "INN", "S": "tail", "B": "VSS"},
-                      sources="common")
-        return [
-            [switch("IN1", True), switch("T7"), switch("IN2")],
-            [inputs],
-            [latch_n],
-            [latch_p],
-            [switch("IP1", True), switch("CT1", True), switch("CT3", True), switch("CT4"), switch("CT2"),
-             switch("IP2")],
-        ]
-
+    latch_n = pair(prims.cross_coupled, "T3", "T4",
+                   {"DA": "a_p", "DB": "a_n", "SA": "b_p", "SB": "b_n", "B": "VSS"},
+                   sources="split", metal2="DB")
     inputs = pair(prims.diff_pair, "T5", "T6",
-                  {"DA": "a_p", "DB": "a_n", "GA": "INP", "GB": "INN", "SA": "b_p", "SB": "b_n", "B": "VSS"},
-                  sources="split")
-    latch_n = pair(prims.diff_pair, "T3", "T4",
-                   {"DA": "b_p", "DB": "b_n", "GA": "a_n", "GB": "a_p", "S": "tail", "B": "VSS"},
-                   sources="common", crossed=True, metal2="GA")
-
-    # rows from the bottom up, left to right; the n-well rows come last
+                  {"DA": "b_p", "DB": "b_n", "GA": "INP", "GB": "INN", "S": "tail", "B": "VSS"},
+                  sources="common")
     return [
         [switch("IN1", True), switch("T7"), switch("IN2")],
-        [latch_n],
         [inputs],
+        [latch_n],
         [latch_p],
-        [switch("IP1", True), switch("CT1", True), switch("CT2"), switch("IP2")],
+        [switch("IP1", True), switch("CT1", True), switch("CT3", True), switch("CT4"), switch("CT2"),
+         switch("IP2")],
     ]
 
 
@@ -146,10 +130,10 @@ def _place_row(row, y, gap=SIDE_GAP):
         placed.y = geo.snap(y - bottom)
 
 
-def _place(rows, variant="9t"):
+def _place(rows):
     y = 0.0
     for index, row in enumerate(rows):
-        packed = variant == "11t" and index == len(rows) - 1
+        packed = index == len(rows) - 1
         _place_row(row, y, WELL_SIDE_GAP if packed else SIDE_GAP)
         y = max(placed.box.top for placed in row) + ROW_GAP
 
@@ -208,12 +192,15 @@ def _vias_along(canvas, box):
 
 
 def draw(layout, table, cache=None, variant="9t"):
-    """Draw the latch as its INP half and that half's mirror image about x = 0."""
+    """Draw the latch as one half and that half's mirror image about x = 0.
+
+    The 9T is drawn by phalatch.blocks.compact; the 11T by rows and Metal3 spines here.
+    """
     cache = cache or devices.default_cache()
     if variant == "9t":
         return compact.draw(layout, table, cache, CELL)
-    rows = _primitives(layout, table, cache, variant)
-    _place(rows, variant)
+    rows = _primitives(layout, table, cache)
+    _place(rows)
 
     top = layout.create_cell(CELL)
     canvas = geo.Canvas(layout, top)
@@ -235,10 +222,9 @@ def draw(layout, table, cache=None, variant="9t"):
     canvas.box("NWell", pmos_box.left - 0.31, well_bottom, pmos_box.right + 0.31, tie.top + prims.ring.NWELL_ENCLOSURE)
 
     # the packed top row's pSD boxes stand closer than pSD.b allows, so one box joins them
-    if variant == "11t":
-        implant = _bounds(placed.trans * region.bbox().to_dtype(layout.dbu) for placed in rows[-1]
-                          for region in [kdb.Region(placed.primitive.cell.begin_shapes_rec(canvas.layer("pSD")))])
-        canvas.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
+    implant = _bounds(placed.trans * region.bbox().to_dtype(layout.dbu) for placed in rows[-1]
+                      for region in [kdb.Region(placed.primitive.cell.begin_shapes_rec(canvas.layer("pSD")))])
+    canvas.box("pSD", implant.left, implant.bottom, implant.right, implant.top)
 
     # substrate ring, reached by a VSS track over its lower side
     content = top.dbbox()
@@ -251,9 +237,8 @@ def draw(layout, table, cache=None, variant="9t"):
     _vias_along(canvas, ring_track)
     segments.append(("VSS", ring_track))
 
-    if variant == "11t":
-        reach = max(placed.box.right for placed in rows[-1]) - geo.TRACK_WIDTH
-        segments = _widen(canvas, segments, {"a_p", "a_n", "b_p", "b_n"}, reach)
+    reach = max(placed.box.right for placed in rows[-1]) - geo.TRACK_WIDTH
+    segments = _widen(canvas, segments, {"a_p", "a_n", "b_p", "b_n"}, reach)
     router = route_mirrored(segments, ROUTE_ORDER, TWINS, KEEPOUT, AXIS_NETS, outer=OUTER_NETS)
     router.draw(canvas)
     _label_ports(canvas, router, segments, tie_track, lower)

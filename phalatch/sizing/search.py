@@ -162,10 +162,6 @@ def evaluate(sizes, adopted, corners=None, tail_doubled=True):
 
 # the search
 
-def combinations(candidates, base):
-    return phases.combinations(candidates, base)
-
-
 @dataclass
 class Record:
     sizes: phases.Sizes
@@ -191,7 +187,7 @@ def search(adopted, candidates=CANDIDATES, base=BASE, corners=None, refused=(), 
     corners = list(corners or sweeps.CORNERS)
     refused = set(refused)
     records = []
-    for sizes in combinations(candidates, base):
+    for sizes in phases.combinations(candidates, base):
         if sizes in refused:
             continue
         record = Record(sizes)
