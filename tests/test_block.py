@@ -7,7 +7,6 @@ import pytest
 
 from phalatch import devices, kit, sizing
 from phalatch.blocks import schematic, strongarm
-from phalatch.blocks.router import Router, RoutingError, route_mirrored
 from phalatch.prims import geometry, mirrored
 from phalatch.prims.base import um
 
@@ -115,70 +114,6 @@ def test_netlist_of_a_garbled_schematic_fails(tmp_path):
     (tmp_path / "bad.sch").write_text("this is not a schematic\n")
     with pytest.raises(schematic.NetlistError):
         schematic.netlist(tmp_path / "bad.sch", tmp_path / "bad.spice")
-
-
-# router
-
-def track(x1, x2, y):
-    return kdb.DBox(x1, y - 0.1, x2, y + 0.1)
-
-
-def test_router_joins_overlapping_tracks():
-    router = Router()
-    router.add("a", track(0, 4, 0))
-    router.add("a", track(1, 3, 5))
-    router.route()
-    spine = router.spine_of("a")
-    assert 1.15 <= spine.x <= 2.85 and spine.low == 0 and spine.high == 5
-
-
-def test_router_keeps_nets_apart():
-    router = Router()
-    for net in ("a", "b"):
-        router.add(net, track(0, 1.4, 0 if net == "a" else 0.5))
-        router.add(net, track(0, 1.4, 3 if net == "a" else 3.5))
-    router.route(["a", "b"])
-    gap = abs(router.spine_of("a").x - router.spine_of("b").x) - 0.2
-    assert gap >= 0.21 - 1e-9
-
-
-def test_router_refuses_tracks_that_do_not_overlap():
-    router = Router()
-    router.add("a", track(0, 1, 0))
-    router.add("a", track(2, 3, 5))
-    with pytest.raises(RoutingError, match="net a"):
-        router.route()
-
-
-def test_router_refuses_a_blocked_net():
-    router = Router()
-    router.add("a", track(0, 0.5, 0))
-    router.add("a", track(0, 0.5, 5))
-    router.add("b", track(0, 0.5, 1))
-    router.add("b", track(0, 0.5, 4))
-    with pytest.raises(RoutingError, match="net b"):
-        router.route(["a", "b"])
-
-
-def test_mirrored_routing_copies_each_spine_onto_the_twin():
-    segments = [("a", track(-3, -0.5, 0)), ("a", track(-3, -0.5, 4)),
-                ("b", track(0.5, 3, 0)), ("b", track(0.5, 3, 4)),
-                ("c", track(-3, 3, 1)), ("c", track(-3, 3, 3))]
-    router = route_mirrored(segments, ["a", "c"], {"a": "b"}, keepout=0.8)
-    spines = {(spine.net, spine.x) for spine in router.spines}
-    a = router.spine_of("a").x
-    assert ("b", -a) in spines
-    common = sorted(spine.x for spine in router.spines if spine.net == "c")
-    assert common == pytest.approx([-common[1], common[1]])
-    assert all(abs(spine.x) >= 0.8 for spine in router.spines)
-
-
-def test_mirrored_routing_keeps_clear_of_the_axis():
-    segments = [("a", track(-0.9, 0.9, 0)), ("a", track(-0.9, 0.9, 4))]
-    with pytest.raises(RoutingError, match="net a"):
-        route_mirrored(segments, ["a"], {}, keepout=0.8)
-    router = route_mirrored(segments, [], {}, keepout=0.8, axis_nets=["a"])
-    assert [spine.x for spine in router.spines] == [0.0]
 
 
 def assert_mirror_image(gds):

@@ -1,10 +1,13 @@
-"""The 9T latch drawn compact, so that each latch node stays within two rows.
+"""Both latches drawn compact, so that each latch node stays within two rows.
 
 The INN half is drawn once, in a cell of its own, and placed twice: as it is on the right and as its
 mirror image on the left. Only the three pairs, whose twisted gate crossings sit on the axis, are
 placed whole in the top cell. The rows from the top down are the PMOS row (T1 and T2, CT1 and CT2,
-IP1 and IP2), the input pair with the inverter NMOS above its outer end, and the NMOS latch pair
-upside down with the two halves of T7 at its ends.
+IP1 and IP2), the pair whose drains are A with the inverter NMOS above its outer end, and the pair
+whose drains are B upside down with the two halves of T7 at its ends. In the 9T the A row is the input
+pair and the B row the NMOS latch pair; in the 11T the A row is the NMOS latch pair and the B row the
+input pair, and CT3 and CT4 stand between T1 and T2 and the chargers of A, lifted so that their tracks
+clear the A line.
 """
 
 from dataclasses import dataclass
@@ -24,6 +27,8 @@ CLK_ABOVE_GATES = 0.50    # the CLK line above the gate tracks of T1 and T2
 TIE_ABOVE_CLK = 0.50      # Metal1 of the n-well tie clear of the CLK line's Via1 pads
 PAD = 0.38                # a square Metal3 pad of M3.d's least area
 RING_MARGIN = 0.35        # NW.f wants 0.24 from the n-well to the ring's tap
+B_CHARGER_LIFT = 2 * PITCH    # CT3 and CT4 sit two tracks up, so their drain and source tracks pass over A's
+PLATE_CLEAR = 0.12        # the 11T's A row: its axis plate reaches past its gate track, under T1 and T2's body via
 
 
 @dataclass
@@ -118,7 +123,7 @@ def _unit_over(placed, canvas, track):
                      f"to {track.right:.3f} um")
 
 
-def primitives(layout, table, cache):
+def primitives(layout, table, cache, variant="9t"):
     """The three pairs and the INN half's switches, drawn but not placed."""
     sizes = sizing.by_name(table)
     common = dict(layout=layout, labels=False, cache=cache)
@@ -135,29 +140,40 @@ def primitives(layout, table, cache):
         return prims.switch(device.kind, w or device.w, device.l, nf or device.nf,
                             name=f"strongarm_{name.lower()}", **common)
 
-    for left, right in (("CT1", "CT2"), ("IP1", "IP2"), ("IN1", "IN2")):
+    twins = [("CT1", "CT2"), ("IP1", "IP2"), ("IN1", "IN2")] + ([("CT3", "CT4")] if variant == "11t" else [])
+    for left, right in twins:
         _same(sizes, left, right)
     tail = sizes["T7"]
     if tail.nf % 2:
-        raise ValueError(f"T7 is drawn as two halves at the ends of the T3 and T4 row and needs an even "
+        raise ValueError(f"T7 is drawn as two halves at the ends of the lowest row and needs an even "
                          f"number of fingers, got {tail.nf}")
-    return {
+    parts = {
         "p_pair": pair(prims.cross_coupled, "T1", "T2", sources="common", metal2="DA"),
-        "in_pair": pair(prims.diff_pair, "T5", "T6", sources="split"),
-        "n_pair": pair(prims.diff_pair, "T3", "T4", sources="common", crossed=True, metal2="GA"),
         "charger": switch("CT2"),
         "inv_p": switch("IP2"),
         "inv_n": switch("IN2"),
         "tail": switch("T7", w=tail.w / 2, nf=tail.nf // 2),
     }
+    if variant == "9t":
+        parts["a_pair"] = pair(prims.diff_pair, "T5", "T6", sources="split")
+        parts["b_pair"] = pair(prims.diff_pair, "T3", "T4", sources="common", crossed=True, metal2="GA")
+    else:
+        parts["a_pair"] = pair(prims.cross_coupled, "T3", "T4", sources="split", metal2="DB")
+        parts["b_pair"] = pair(prims.diff_pair, "T5", "T6", sources="common")
+        parts["b_charger"] = switch("CT4")
+    return parts
 
 
 @dataclass
 class Plan:
-    """Every placement of the floorplan and the lines the wiring runs on."""
+    """Every placement of the floorplan and the lines the wiring runs on.
+
+    a_pair is the pair whose drains are A (the 9T's input pair, the 11T's NMOS latch pair) and b_pair the
+    one whose drains are B; b_charger is CT4, which only the 11T has.
+    """
     p_pair: Placed
-    in_pair: Placed
-    n_pair: Placed
+    a_pair: Placed
+    b_pair: Placed
     charger: Placed
     inv_p: Placed
     inv_n: Placed
@@ -165,6 +181,7 @@ class Plan:
     a_line: float
     clk_line: float
     tie_line: float
+    b_charger: Placed | None = None
 
 
 def place(parts, canvas):
@@ -174,51 +191,62 @@ def place(parts, canvas):
     lowest = min(p_pair.pin(name).center().y for name in ("DB", "S", "B"))
     right_edge = p_pair.activ(canvas).right
 
-    # PMOS row: the charger beside T2's dummy, IP2 beyond it upside down with its gate on the A line
+    # PMOS row: CT4 (11T) and the charger beside T2's dummy, IP2 beyond them upside down with its gate
+    # on the A line
+    b_charger = None
+    if "b_charger" in parts:
+        b_charger = Placed(parts["b_charger"], _upright(0, 0))
+        b_charger.trans = _upright(geo.snap(right_edge + PMOS_GAP - b_charger.activ(canvas).left), B_CHARGER_LIFT)
+        right_edge = b_charger.activ(canvas).right
     charger = Placed(parts["charger"], _upright(0, 0))
     charger.trans = _upright(geo.snap(right_edge + PMOS_GAP - charger.activ(canvas).left), 0)
-    # input pair: its gate tracks one pitch under the PMOS row's lowest track
-    in_pair = Placed(parts["in_pair"], _upright(0, 0))
-    in_pair.trans = _upright(0, geo.snap(lowest - PITCH - in_pair.pin("GB").center().y))
-    body = in_pair.pin("B").center().y
+
+    # A row: its highest track one pitch under the PMOS row's lowest, a little more where its gates cross
+    # (the 11T's NMOS latch pair)
+    a_pair = Placed(parts["a_pair"], _upright(0, 0))
+    gap = PITCH + (PLATE_CLEAR if b_charger else 0.0)
+    a_pair.trans = _upright(0, geo.snap(lowest - gap - _metal2_top(a_pair, canvas)))
+    body = a_pair.pin("B").center().y
 
     # IP2 upside down with its gate track on the A line, IN2 under it with its own there too, so that
-    # one via joins both gates; the column stands clear of the charger and of the input pair
+    # one via joins both gates; the column stands clear of the chargers and of the A row
     inv_p = Placed(parts["inv_p"], _flipped(0, 0))
     lift = geo.snap(a_line - inv_p.pin("G").center().y)
     inv_n = Placed(parts["inv_n"], _upright(0, 0))
     drop = geo.snap(a_line - inv_n.pin("G").center().y)
     charger_tracks = max(charger.pin(name).right for name in ("D", "S", "G"))
     column = max(charger.activ(canvas).right + PMOS_GAP, charger_tracks + TRACK_CLEAR,
-                 in_pair.box.right + NMOS_GAP)
+                 a_pair.box.right + NMOS_GAP)
     inv_p.trans = _flipped(geo.snap(column - inv_p.activ(canvas).left), lift)
     inv_n.trans = _upright(geo.snap(column - inv_n.activ(canvas).left), drop)
 
-    # NMOS latch pair upside down, its body track one pitch under the input pair's. One shared body
-    # track would put the two pairs' dummy vias too close
-    n_pair = Placed(parts["n_pair"], _flipped(0, 0))
-    n_pair.trans = _flipped(0, geo.snap(body - PITCH - n_pair.pin("B").center().y))
-    body = n_pair.pin("B").center().y
-    tail_line = n_pair.pin("S").center().y
+    # B row upside down, its body track one pitch under the A row's. One shared body track would put
+    # the two pairs' dummy vias too close
+    b_pair = Placed(parts["b_pair"], _flipped(0, 0))
+    b_pair.trans = _flipped(0, geo.snap(body - PITCH - b_pair.pin("B").center().y))
+    body = b_pair.pin("B").center().y
+    tail_line = b_pair.pin("S").center().y
 
     # tail halves at the ends of the row, drain on the tail line and source on the body line
     tail = Placed(parts["tail"], _flipped(0, 0))
     shift = geo.snap(tail_line - tail.pin("D").center().y)
     tail.trans = _flipped(0, shift)
-    tail.trans = _flipped(geo.snap(n_pair.activ(canvas).right + NMOS_GAP - tail.activ(canvas).left), shift)
+    tail.trans = _flipped(geo.snap(b_pair.activ(canvas).right + NMOS_GAP - tail.activ(canvas).left), shift)
     if abs(tail.pin("S").center().y - body) > 1e-6:
         raise ValueError("T7's source track misses the body line of the NMOS pairs")
 
-    # CLK runs over the gate tracks of T1 and T2, and the n-well tie over CLK
+    # CLK runs over the gate tracks of T1 and T2 and the chargers, at a charger's own gate track or a
+    # pitch clear of it, and the n-well tie over CLK
     gates = _metal2_top(p_pair, canvas)
-    charger_gate = charger.pin("G").center().y
-    clk_line = max(charger_gate, gates + CLK_ABOVE_GATES,
+    charger_gates = [placed.pin("G").center().y for placed in (charger, b_charger) if placed]
+    clk_line = max(*charger_gates, gates + CLK_ABOVE_GATES,
                    max(inv_p.pin(name).center().y for name in ("D", "S")) + PITCH)
-    if clk_line > charger_gate + 1e-6:
-        clk_line = max(clk_line, charger_gate + PITCH)
+    for gate in sorted(charger_gates):
+        if gate + 1e-6 < clk_line < gate + PITCH:
+            clk_line = gate + PITCH
     clk_line = geo.snap(clk_line)
     tie_line = geo.snap(clk_line + TIE_ABOVE_CLK)
-    return Plan(p_pair, in_pair, n_pair, charger, inv_p, inv_n, tail, a_line, clk_line, tie_line)
+    return Plan(p_pair, a_pair, b_pair, charger, inv_p, inv_n, tail, a_line, clk_line, tie_line, b_charger)
 
 
 def _reach(canvas, track, x):
@@ -248,15 +276,25 @@ def _riser_at(canvas, x, levels, layer="Metal3"):
         canvas.via2(x, y)
 
 
+def _lift_gate(canvas, placed, clk_line):
+    """A switch's gate track joined to the CLK line above it by Metal1 over the gate."""
+    gate = placed.pin("G")
+    if gate.center().y < clk_line - 1e-6:
+        x = geo.snap(_unit_over(placed, canvas, gate)[0].center().x)
+        canvas.box("Metal1", x - geo.M1_WIDTH / 2, gate.center().y, x + geo.M1_WIDTH / 2, clk_line)
+        canvas.via1(x, clk_line)
+
+
 def draw_half(canvas, plan):
     """The INN half: its switches and every wire of the half, in x >= 0."""
-    for placed in (plan.charger, plan.inv_p, plan.inv_n, plan.tail):
+    switches = [plan.charger, plan.inv_p, plan.inv_n, plan.tail] + ([plan.b_charger] if plan.b_charger else [])
+    for placed in switches:
         canvas.cell.insert(kdb.DCellInstArray(placed.primitive.cell.cell_index(), placed.trans))
 
-    # one pSD over the charger and IP2, whose own pSD boxes stand closer than pSD.b allows
-    charger, inverter = plan.charger.activ(canvas), plan.inv_p.activ(canvas)
-    canvas.box("pSD", charger.left - 0.18, min(charger.bottom, inverter.bottom) - 0.30, inverter.right + 0.18,
-               max(charger.top, inverter.top) + 0.30)
+    # one pSD over the chargers and IP2, whose own pSD boxes stand closer than pSD.b allows
+    pmos = [placed.activ(canvas) for placed in (plan.b_charger, plan.charger, plan.inv_p) if placed]
+    canvas.box("pSD", min(box.left for box in pmos) - 0.18, min(box.bottom for box in pmos) - 0.30,
+               max(box.right for box in pmos) + 0.18, max(box.top for box in pmos) + 0.30)
 
     # A line: T2's drain track, the charger's drain, both inverter gates
     _join(canvas, [plan.p_pair.pin("DB"), plan.charger.pin("D"), plan.inv_p.pin("G"), plan.inv_n.pin("G")])
@@ -264,25 +302,35 @@ def draw_half(canvas, plan):
     # VDD line under it: T2's source track and the charger's
     _join(canvas, [plan.p_pair.pin("S"), plan.charger.pin("S")])
 
-    # T6's columns; the drain in the middle takes the A riser, the outer source the B riser
-    source_track = plan.in_pair.pin("SB")
-    columns = _unit_over(plan.in_pair, canvas, source_track)[1]
+    # columns of the A row's INN device; the drain in the middle takes the A riser, the outer source
+    # the B riser
+    source_track = plan.a_pair.pin("SB")
+    columns = _unit_over(plan.a_pair, canvas, source_track)[1]
     drains = columns[1::2]
     middle = (columns[0] + columns[-1]) / 2
     a_x = min(drains, key=lambda x: (abs(x - middle), x))
     b_x = columns[-1]
     if b_x - a_x < geo.TRACK_WIDTH + geo.SPINE_SPACE:
-        raise ValueError(f"T6 is too narrow for its A and B risers ({a_x:.3f} and {b_x:.3f} um)")
-    a_tracks = [plan.p_pair.pin("DB"), plan.in_pair.pin("DB"), plan.n_pair.pin("GA")]
-    b_tracks = [source_track, plan.n_pair.pin("DB")]
+        raise ValueError(f"the A row's device is too narrow for its A and B risers ({a_x:.3f} and {b_x:.3f} um)")
+    a_tracks = [plan.p_pair.pin("DB"), plan.a_pair.pin("DB")]
+    if plan.b_charger is None:
+        a_tracks.append(plan.b_pair.pin("GA"))
+    b_tracks = [source_track, plan.b_pair.pin("DB")]
     for x, tracks in ((a_x, a_tracks), (b_x, b_tracks)):
         for track in tracks:
             _reach(canvas, track, x)
         _riser_at(canvas, x, [track.center().y for track in tracks])
 
-    # tail and body lines of the NMOS latch row reach the tail half
-    _join(canvas, [plan.n_pair.pin("S"), plan.tail.pin("D")])
-    _join(canvas, [plan.n_pair.pin("B"), plan.tail.pin("S")])
+    # CT4's drain: B's source track runs out under it and climbs to its drain track
+    if plan.b_charger:
+        drain = plan.b_charger.pin("D")
+        x = _unit_over(plan.b_charger, canvas, drain)[1][-1]
+        _reach(canvas, source_track, x)
+        _riser_at(canvas, x, [source_track.center().y, drain.center().y])
+
+    # tail and body lines of the B row reach the tail half
+    _join(canvas, [plan.b_pair.pin("S"), plan.tail.pin("D")])
+    _join(canvas, [plan.b_pair.pin("B"), plan.tail.pin("S")])
 
     # output: IP2's drain over IN2's
     inverter = plan.inv_p.pin("D")
@@ -290,22 +338,26 @@ def draw_half(canvas, plan):
     output = [plan.inv_n.pin("D").center().y, inverter.center().y]
     _riser_at(canvas, out_x, output)
 
-    # VDD risers to the tie: over T2's outer dummy, and from IP2's source
+    # VDD risers to the tie: over T2's outer dummy, with CT4's source track run in to it, and from
+    # IP2's source
     vdd_x = geo.snap(_units(plan.p_pair, canvas)[-1][0].center().x)
-    _riser_at(canvas, vdd_x, [plan.p_pair.pin("B").center().y, plan.p_pair.pin("S").center().y, plan.tie_line])
+    levels = [plan.p_pair.pin("B").center().y, plan.p_pair.pin("S").center().y, plan.tie_line]
+    if plan.b_charger:
+        source = plan.b_charger.pin("S")
+        _reach(canvas, source, vdd_x)
+        levels.append(source.center().y)
+    _riser_at(canvas, vdd_x, levels)
     source = plan.inv_p.pin("S")
     ip_x = _unit_over(plan.inv_p, canvas, source)[1][0]
     _riser_at(canvas, ip_x, [source.center().y, plan.tie_line])
 
-    # CLK: the charger's gate line out to the inverter column, the gate lifted onto the line where it
+    # CLK: the chargers' gate line out to the inverter column, each gate lifted onto the line where it
     # is lower, and a Metal4 spine over the column from T7's gate up to the strap over the n-well tie
     end = out_x + geo.VIA / 2 + 0.05
-    gate = plan.charger.pin("G")
-    _line(canvas, plan.clk_line, gate.left, end)
-    if gate.center().y < plan.clk_line - 1e-6:
-        x = geo.snap(_unit_over(plan.charger, canvas, gate)[0].center().x)
-        canvas.box("Metal1", x - geo.M1_WIDTH / 2, gate.center().y, x + geo.M1_WIDTH / 2, plan.clk_line)
-        canvas.via1(x, plan.clk_line)
+    chargers = [placed for placed in (plan.b_charger, plan.charger) if placed]
+    _line(canvas, plan.clk_line, min(placed.pin("G").left for placed in chargers), end)
+    for placed in chargers:
+        _lift_gate(canvas, placed, plan.clk_line)
     tail_gate = plan.tail.pin("G")
     _reach(canvas, tail_gate, out_x)
     for y in (tail_gate.center().y, plan.clk_line):
@@ -319,19 +371,19 @@ def draw_half(canvas, plan):
 def reach_ring(canvas, plan, ring_side):
     """VSS tracks of the half run out to the ring's Metal1 and drop onto it."""
     x = geo.snap(ring_side.center().x)
-    for track in (plan.in_pair.pin("B"), plan.tail.pin("S"), plan.inv_n.pin("S")):
+    for track in (plan.a_pair.pin("B"), plan.tail.pin("S"), plan.inv_n.pin("S")):
         y = track.center().y
         _line(canvas, y, track.right - 0.01, x + geo.VIA / 2 + 0.05)
         canvas.via1(x, y, horizontal=False)
 
 
-def draw(layout, table, cache, cell="strongarm"):
-    """Draw the 9T latch into a new top cell and return it with its outline."""
-    parts = primitives(layout, table, cache)
+def draw(layout, table, cache, cell="strongarm", variant="9t"):
+    """Draw a latch into a new top cell and return it with its outline."""
+    parts = primitives(layout, table, cache, variant)
     top = layout.create_cell(cell)
     canvas = geo.Canvas(layout, top)
     plan = place(parts, canvas)
-    for placed in (plan.p_pair, plan.in_pair, plan.n_pair):
+    for placed in (plan.p_pair, plan.a_pair, plan.b_pair):
         top.insert(kdb.DCellInstArray(placed.primitive.cell.cell_index(), placed.trans))
 
     half = layout.create_cell(f"{cell}_half")
@@ -359,8 +411,9 @@ def draw(layout, table, cache, cell="strongarm"):
     reach_ring(half_canvas, plan, side)
 
     # ports
-    canvas.label("Metal2", "INP", plan.in_pair.pin("GA"))
-    canvas.label("Metal2", "INN", plan.in_pair.pin("GB"))
+    inputs = plan.a_pair if variant == "9t" else plan.b_pair
+    canvas.label("Metal2", "INP", inputs.pin("GA"))
+    canvas.label("Metal2", "INN", inputs.pin("GB"))
     canvas.label("Metal3", "OUTN", output)
     canvas.label("Metal3", "OUTP", kdb.DTrans(kdb.DTrans.M90, 0, 0) * output)
     canvas.label("Metal4", "CLK", geo.dbox(-0.5, plan.tie_line - HALF, 0.5, plan.tie_line + HALF))
