@@ -17,7 +17,7 @@ MC_SAMPLES ?= 500
 MC_CORES ?= 4
 MC_OUT := build/mc/$(MC_BENCH)
 
-.PHONY: help setup all sizing layout extract prims check-geometry check-rules draw test signoff signoff-prims mc compare clean
+.PHONY: help setup all sizing layout extract prims check-geometry check-rules draw test signoff signoff-prims mc compare phases clean
 
 help:
 	@echo "make setup            install the package and its test tools"
@@ -36,6 +36,8 @@ help:
 	@echo "make signoff-prims    draw the primitives' sign-off cells, then run signoff on them"
 	@echo "make mc               build, then $(MC_SAMPLES) mismatch samples of the offset at tt into $(MC_OUT)/, with its histogram"
 	@echo "make compare          the 9T's gains over the 11T from both sign-off reports, with plots and a table in doc/"
+	@echo "make phases           amplification time, gain and regeneration time constant of both latches at every"
+	@echo "                      corner, on the sign-off runs' extracted netlists, and the delay rebuilt from them"
 	@echo "make clean            remove build/"
 
 setup:
@@ -44,7 +46,7 @@ setup:
 all: sizing layout prims
 
 sizing:
-	$(PYTHON) -m phalatch.sizing --variant $(VARIANT) --out build/sizing
+	$(PYTHON) -m phalatch.sizing --variant $(VARIANT) --out build/sizing --jobs $(JOBS)
 
 layout:
 	$(PYTHON) -m phalatch.cli block strongarm --variant $(VARIANT)
@@ -126,8 +128,11 @@ COMPARE_RUNS := build/signoff/strongarm-9t build/signoff/strongarm-11t
 
 compare:
 	$(PYTHON) -m phalatch.characterise.compare $(COMPARE_RUNS) \
-		--vdiff-plot doc/comparison_vdiff.png --vcm-plot doc/comparison_vcm.png --table doc/comparison_gains.rst \
-		--no-energy-bench
+		--vdiff-plot doc/comparison_vdiff.png --vcm-plot doc/comparison_vcm.png --table doc/comparison_gains.rst
+
+# The delay bench again on each run's extracted netlist, with A and A' written, two simulations at once
+phases:
+	$(PYTHON) -m phalatch.characterise.phases run $(COMPARE_RUNS) --out build/phases
 
 clean:
 	rm -rf build

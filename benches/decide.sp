@@ -30,7 +30,7 @@ EINP INP CM DRIVE 0 0.5
 EINN INN CM DRIVE 0 -0.5
 
 * phalatch.characterise.decisions judges the 34 decisions and reads A minus A'
-* as each reset ends
+* and B minus B' as each reset ends
 .control
 set wr_singlescale
 set wr_vecnames
@@ -38,6 +38,8 @@ tran 5p 68.5n
 let difference = v(inp) - v(inn)
 let a_difference = v(xdut.a_p) - v(xdut.a_n)
 wrdata decide.txt v(clk) v(vdd) difference v(outp) v(outn) a_difference
+let b_difference = v(xdut.b_p) - v(xdut.b_n)
+wrdata decide_b.txt v(clk) v(vdd) difference v(outp) v(outn) b_difference
 .endc
 
 .end

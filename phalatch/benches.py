@@ -36,7 +36,7 @@ COMPARE = "python3 -m phalatch.characterise.compare_benches"
 POSTS = {
     OFFSET: "python3 -m phalatch.characterise.offset offset_coarse.txt offset_up.txt offset_down.txt",
     DELAY: f"{DECISIONS} delay delay_plus.txt delay_minus.txt",
-    DECIDE: f"{DECISIONS} decide decide.txt --decisions 34",
+    DECIDE: f"{DECISIONS} decide decide.txt --decisions 34 --b-file decide_b.txt",
     ENERGY: f"{DECISIONS} energy energy.txt --decisions 16 --skip 2",
     VDIFF: f"{COMPARE} vdiff --millivolts {' '.join(map(str, VDIFF_MILLIVOLTS))} --decisions 8 --skip 2",
     VCM: f"{COMPARE} vcm --volts {' '.join(VCM_VOLTS)} --decisions 8 --skip 2",

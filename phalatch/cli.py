@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from phalatch import devices, kit, prims, sizing
-from phalatch.sizing import couplings, phases, report, search, sweeps
+from phalatch.sizing import couplings, report, search, sweeps
 
 
 class OutputError(Exception):
@@ -114,8 +114,8 @@ def _block(arguments):
         adopted = couplings.read_adopted(search.ADOPTED)
         print(report.figures_table(search.evaluate(sizing.read_sizes("9t"), adopted)))
     else:
-        print(report.budget_table(phases.evaluate(sizing.read_sizes(arguments.variant), list(sweeps.CORNERS),
-                                                  variant=arguments.variant)))
+        # the 11T's search simulates each candidate, too slow to repeat on every build
+        print("the 11T's figures come from its spice search: make sizing VARIANT=11t prints them")
     print()
     print(f"area {result.area_um2:.1f} um2 ({result.width_um:.2f} x {result.height_um:.2f} um, guard ring included)")
     print(f"wrote {result.gds}, {result.netlist}")

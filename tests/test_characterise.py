@@ -128,6 +128,89 @@ def test_reset_under_a_large_input_is_not_counted(capsys, tmp_path):
     assert values["reset_residual_mv"] == [pytest.approx(0.2, abs=1e-6)]
 
 
+def decide_file(path, inputs, residuals, column="b_difference"):
+    """A decide run's waveforms: one decision a 2 ns period, the given input and reset-end difference each."""
+    rows = []
+
+    def row(time, clk, given, outp, outn, value):
+        rows.append(f"  {time:.8e}  {clk:.8e}  1.20000000e+00  {given:.8e}  {outp:.8e}  {outn:.8e}  {value:.8e}")
+
+    for index, (given, value) in enumerate(zip(inputs, residuals)):
+        start = 2e-9 * index
+        previous = inputs[index - 1] if index else given
+        if index:
+            row(start + 0.02e-9, 0.0, previous, *(1.2, 0.0) if previous > 0 else (0.0, 1.2), value)
+            row(start + 0.20e-9, 0.0, previous, 0.0, 0.0, value)
+            row(start + 0.50e-9, 0.0, previous, 0.0, 0.0, value)
+            row(start + 0.51e-9, 0.0, given, 0.0, 0.0, value)
+        else:
+            row(start, 0.0, given, 0.0, 0.0, value)
+        row(start + 1.00e-9, 0.0, given, 0.0, 0.0, value)
+        row(start + 1.02e-9, 1.2, given, 0.0, 0.0, value)
+        row(start + 1.31e-9, 1.2, given, *(1.2, 0.0) if given > 0 else (0.0, 1.2), value)
+        row(start + 2.00e-9, 1.2, given, *(1.2, 0.0) if given > 0 else (0.0, 1.2), value)
+    end = 2e-9 * len(inputs)
+    row(end + 0.02e-9, 0.0, inputs[-1], *(1.2, 0.0) if inputs[-1] > 0 else (0.0, 1.2), residuals[-1])
+    row(end + 0.20e-9, 0.0, inputs[-1], 0.0, 0.0, residuals[-1])
+    header = " ".join(["time", "v(clk)", "v(vdd)", "difference", "v(outp)", "v(outn)", column])
+    Path(path).write_text(header + "\n" + "\n".join(rows) + "\n")
+    return Path(path)
+
+
+SWING = (1e-3, -1e-3, 50e-3, -1e-3)
+
+
+def b_memory(capsys, tmp_path, residuals, inputs=SWING, column="b_difference"):
+    decide_file(tmp_path / "a.txt", inputs, [0.0] * len(inputs), "a_difference")
+    decide_file(tmp_path / "b.txt", inputs, residuals, column)
+    return post(capsys, "decide", "a.txt", "--decisions", str(len(inputs)), "--b-file", "b.txt", folder=tmp_path)
+
+
+@pytest.mark.parametrize("memory_mv", [0.099, 0.101])
+def test_b_memory_either_side_of_a_value(capsys, tmp_path, memory_mv):
+    status, out, err = b_memory(capsys, tmp_path, [0.3e-3, -0.05e-3, 2e-3, -0.05e-3 + memory_mv * 1e-3])
+    assert status == 0, err
+    assert benches.every_value(out)["reset_memory_b_mv"] == [pytest.approx(memory_mv, abs=1e-6)]
+
+
+@pytest.mark.parametrize("before, after", [(0.2e-3, 0.05e-3), (0.05e-3, 0.2e-3)])
+def test_b_memory_in_either_order(capsys, tmp_path, before, after):
+    status, out, err = b_memory(capsys, tmp_path, [0.0, before, 0.0, after])
+    assert status == 0, err
+    assert benches.every_value(out)["reset_memory_b_mv"] == [pytest.approx(0.15, abs=1e-6)]
+    assert "before decision 4, after the large one" in out and "before decision 2, after a small one" in out
+
+
+def test_b_memory_is_not_the_input_imprint(capsys, tmp_path):
+    # B minus B' follows each next input by 0.05 mV a mV; the same input before and after the swing
+    status, out, err = b_memory(capsys, tmp_path, [-0.05e-3, 0.05e-3, -2.5e-3, 0.05e-3])
+    assert status == 0, err
+    assert benches.every_value(out)["reset_memory_b_mv"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+def test_b_memory_without_a_large_decision_fails(capsys, tmp_path):
+    status, _, err = b_memory(capsys, tmp_path, [0.0] * 4, inputs=(1e-3, -1e-3, 1e-3, -1e-3))
+    assert status == 2 and "large decision" in err
+
+
+def test_missing_b_file_fails(capsys, tmp_path):
+    decide_file(tmp_path / "a.txt", SWING, [0.0] * 4, "a_difference")
+    status, _, err = post(capsys, "decide", "a.txt", "--decisions", "4", "--b-file", "absent.txt", folder=tmp_path)
+    assert status == 2 and "does not exist" in err
+
+
+def test_b_file_with_the_a_column_fails(capsys, tmp_path):
+    status, _, err = b_memory(capsys, tmp_path, [0.0] * 4, column="a_difference")
+    assert status == 2 and "b_difference" in err
+
+
+def test_b_file_of_another_run_fails(capsys, tmp_path):
+    decide_file(tmp_path / "a.txt", SWING, [0.0] * 4, "a_difference")
+    decide_file(tmp_path / "b.txt", (1e-3, 1e-3, 50e-3, -1e-3), [0.0] * 4)
+    status, _, err = post(capsys, "decide", "a.txt", "--decisions", "4", "--b-file", "b.txt", folder=tmp_path)
+    assert status == 2 and "different runs" in err
+
+
 @pytest.mark.parametrize("case, before", [("residual_first_larger.txt", 1), ("residual_second_larger.txt", 2)])
 def test_largest_residual_in_either_order(capsys, case, before):
     status, out, _ = post(capsys, "decide", case, "--decisions", "2")
@@ -262,9 +345,10 @@ def test_delay_deck_on_ideal_latch(tmp_path):
 
 
 def test_decide_deck_on_ideal_latch(tmp_path):
-    values = benches.run(benches.DECIDE, IDEAL, tmp_path, ["wrong", "count", "reset_residual_mv"],
+    values = benches.run(benches.DECIDE, IDEAL, tmp_path, ["wrong", "count", "reset_residual_mv", "reset_memory_b_mv"],
                          post=benches.POSTS[benches.DECIDE])
-    assert values == {"wrong": 0, "count": 34, "reset_residual_mv": pytest.approx(0.25, abs=1e-6)}
+    assert values == {"wrong": 0, "count": 34, "reset_residual_mv": pytest.approx(0.25, abs=1e-6),
+                      "reset_memory_b_mv": pytest.approx(0.0, abs=1e-6)}
     log = (tmp_path / "post.log").read_text()
     assert "decision 33 at 65.010 ns, +50.000 mV" in log and "decision 34 at 67.010 ns, -1.000 mV" in log
 

@@ -18,6 +18,7 @@ from phalatch.characterise.waveforms import WaveformError
 
 DECISION = ("v(clk)", "v(vdd)", "difference", "v(outp)", "v(outn)")
 DECIDE = (*DECISION, "a_difference")
+DECIDE_B = (*DECISION, "b_difference")
 ENERGY = (*DECISION, "i(vvdd)")
 
 # CLK levels as fractions of VDD. The reset ends and the outputs are sampled as CLK
@@ -138,18 +139,24 @@ def delay_lines(paths) -> list:
     return [*lines, *(f"delay_ps = {decision.delay_ps:.3f}" for decision in judged)]
 
 
-def decide_lines(path, expected: int) -> list:
-    waves = waveforms.read(path, DECIDE)
+def reset_residuals(path, columns, name, expected: int):
+    """The decisions of a decide file and the node difference as each reset ended, worst counted first."""
+    waves = waveforms.read(path, columns)
     judged = decisions(waves, expected)
-    residuals = [waveforms.at(waves.time, waves["a_difference"], decision.phase.reset_end) for decision in judged]
+    residuals = [waveforms.at(waves.time, waves[name], decision.phase.reset_end) for decision in judged]
 
     # A reset under a large input shows that input through T5 and T6, not the memory of the last
     # decision, so only resets under the smallest inputs count
     smallest = min(abs(decision.input_v) for decision in judged)
     counted = [index for index, decision in enumerate(judged) if abs(decision.input_v) <= 1.5 * smallest]
     worst = max(counted, key=lambda index: abs(residuals[index]))
+    return judged, residuals, worst
+
+
+def decide_lines(path, expected: int, b_path=None) -> list:
+    judged, residuals, worst = reset_residuals(path, DECIDE, "a_difference", expected)
     wrong = sum(not decision.right for decision in judged)
-    return [
+    lines = [
         *(f"{decision.describe()}, A minus A' {residual * 1e3:+.4f} mV as the reset ended"
           for decision, residual in zip(judged, residuals)),
         f"largest A minus A' as a reset ended is before decision {judged[worst].number}",
@@ -157,6 +164,37 @@ def decide_lines(path, expected: int) -> list:
         f"count = {len(judged)}",
         f"reset_residual_mv = {abs(residuals[worst]) * 1e3:.6g}",
     ]
+    if b_path is not None:
+        lines += b_memory_lines(b_path, expected, judged)
+    return lines
+
+
+def b_memory_lines(path, expected: int, judged_a) -> list:
+    """B minus B' after the large decision against the same before the same input after a small one.
+
+    During reset T5 and T6 still see the next input, so B minus B' carries that input and the latch's
+    systematic part. Only the change that the large decision leaves on it is memory.
+    """
+    waves = waveforms.read(path, DECIDE_B)
+    judged = decisions(waves, expected)
+    if [(round(decision.input_v, 9), decision.right) for decision in judged] != \
+            [(round(decision.input_v, 9), decision.right) for decision in judged_a]:
+        raise WaveformError(f"{path} and the A file disagree on the decisions, so they come from different runs")
+    residuals = [waveforms.at(waves.time, waves["b_difference"], decision.phase.reset_end) for decision in judged]
+    smallest = min(abs(decision.input_v) for decision in judged)
+    last, large = len(judged) - 1, len(judged) - 2
+    if large < 1 or abs(judged[large].input_v) <= 1.5 * smallest or abs(judged[last].input_v) > 1.5 * smallest:
+        raise WaveformError(f"{path} does not end in a large decision followed by a small one, so B's memory "
+                            "of a full swing cannot be read")
+    same = [index for index in range(large) if abs(judged[index].input_v - judged[last].input_v) < 1e-9]
+    if not same:
+        raise WaveformError(f"{path} has no decision before the large one with the last one's input")
+    reference = same[-1]
+    memory = residuals[last] - residuals[reference]
+    return [f"B minus B' as the reset ended: {residuals[last] * 1e3:+.4f} mV before decision {judged[last].number}, "
+            f"after the large one, and {residuals[reference] * 1e3:+.4f} mV before decision "
+            f"{judged[reference].number}, after a small one",
+            f"reset_memory_b_mv = {abs(memory) * 1e3:.6g}"]
 
 
 @dataclass(frozen=True)
@@ -213,6 +251,7 @@ def main(argv=None) -> int:
     decide = benches.add_parser("decide", help="wrong, count and reset_residual_mv")
     decide.add_argument("file")
     decide.add_argument("--decisions", type=int, required=True, help="evaluation phases the file must hold")
+    decide.add_argument("--b-file", default=None, help="the same run's file with B minus B', for reset_memory_b_mv")
     energy = benches.add_parser("energy", help="energy_fj per decision after the skipped ones")
     energy.add_argument("file")
     energy.add_argument("--decisions", type=int, required=True, help="evaluation phases the file must hold")
@@ -228,7 +267,8 @@ def main(argv=None) -> int:
         if arguments.bench == "delay":
             lines = delay_lines([folder / name for name in arguments.files])
         elif arguments.bench == "decide":
-            lines = decide_lines(folder / arguments.file, arguments.decisions)
+            lines = decide_lines(folder / arguments.file, arguments.decisions,
+                                 folder / arguments.b_file if arguments.b_file else None)
         else:
             lines = energy_lines(folder / arguments.file, arguments.decisions, arguments.skip)
     except WaveformError as error:

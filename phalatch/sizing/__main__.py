@@ -1,10 +1,11 @@
-"""Run the phase search and write the chosen sizes: python3 -m phalatch.sizing [--out FOLDER]."""
+"""Run the variant's sizing search and write the chosen sizes: python3 -m phalatch.sizing [--out FOLDER]."""
 
 import argparse
 import sys
+from pathlib import Path
 
 from phalatch import sizing
-from phalatch.sizing import couplings, phases, report, search
+from phalatch.sizing import couplings, report, search, spice_search
 
 
 def main(argv=None):
@@ -12,27 +13,21 @@ def main(argv=None):
     parser.add_argument("--variant", default="9t")
     parser.add_argument("--out", default="build/sizing", help="folder for strongarm_<variant>.toml")
     parser.add_argument("--wiring", default=None,
-                        help="9t: the adopted layout's wiring file (default phalatch/sizing/wiring_9t.toml); "
-                             "11t: an extracted netlist whose couplings the search takes (default a guess)")
+                        help="the adopted layout's wiring file (default phalatch/sizing/wiring_<variant>.toml)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="11t: simulations at once for the spice search (default its own)")
     arguments = parser.parse_args(argv)
     sizing.check_variant(arguments.variant)
     if arguments.variant == "9t":
         return nine(arguments)
-    try:
-        wiring = couplings.read(arguments.wiring) if arguments.wiring else phases.WIRING_F
-    except couplings.WiringError as error:
-        print(f"sizing: {error}", file=sys.stderr)
-        return 2
 
-    chosen, met = phases.search(wiring=wiring, variant=arguments.variant)
-    notes = [f"{len(met)} candidates met the delay, offset and memory aims" if met else
-             "no candidate met every aim; this is the one of least delay"]
+    # the 11T's search simulates every candidate, in a run folder beside the sizes it writes
+    forwarded = ["--out", str(Path(arguments.out) / "spice_search_11t"), "--to", arguments.out]
     if arguments.wiring:
-        notes.append(f"wiring from {arguments.wiring}")
-    path = sizing.write_sizes(chosen, arguments.variant, arguments.out, notes)
-    print(report.budget_table(phases.evaluate(chosen, list(phases.sweeps.CORNERS), wiring, variant=arguments.variant)))
-    print(f"wrote {path}")
-    return 0
+        forwarded += ["--wiring", arguments.wiring]
+    if arguments.jobs:
+        forwarded += ["--jobs", str(arguments.jobs)]
+    return spice_search.main(forwarded)
 
 
 def nine(arguments):

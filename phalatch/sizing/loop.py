@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -112,13 +113,18 @@ def relative(path):
 MODEL_CORNERS = ("ss_cold", "ff_hot", "ss_hot", "tt")
 
 
-def model_figures(sizes, wiring, variant, resistance=0.0):
-    """The search's own figures for the sizes on their extracted wiring."""
+def model_figures(sizes, wiring, variant, resistance=0.0, folder=None):
+    """The search's own figures for the sizes on their extracted wiring; the 11T's come from ngspice runs
+    of the benches on its search netlist, in folder."""
     if variant == "9t":
         adopted = couplings.Adopted(wiring, resistance, wiring.source)
         return {corner: search.figures(sizes, corner, adopted, tail_doubled=False) for corner in MODEL_CORNERS}
-    return {corner: phases.budget(sizes, corner, wiring, tail_doubled=False, variant=variant)
-            for corner in MODEL_CORNERS}
+    from phalatch.sizing import spice_search
+
+    if folder is None:
+        raise LoopError("the 11T's search figures need a folder for their runs")
+    adopted = couplings.Adopted(wiring, resistance, wiring.source)
+    return spice_search.model_figures(sizes, adopted, folder, MODEL_CORNERS)
 
 
 RESISTOR = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
@@ -192,6 +198,21 @@ def resistance_share(values):
     return max(full) / max(shorted) - 1
 
 
+def shorted_share(judged, folder, kit):
+    """The 11T's resistance share of the delay at ss_cold, which its search netlist has no resistors for;
+    a run that gives no delay is a bench error, so the verdict fails."""
+    name = "delay_ss_cold_shorted"
+    try:
+        shorted = without_resistance(judged.netlist, Path(folder) / "shorted" / Path(judged.netlist).name)
+        judged.bench[name] = benches.simulate(benches.DELAY, shorted, Path(folder) / name, BENCH_CORNERS["ss_cold"],
+                                              kit, post=benches.POSTS[benches.DELAY])
+        return resistance_share(judged.bench)
+    except Exception as error:      # no figure is that candidate's failure, never a pass
+        text = str(error).strip().splitlines()
+        judged.bench_errors[name] = f"{type(error).__name__}: {text[0] if text else ''}"
+        return 0.0
+
+
 # Verdict
 
 def verdict(judged):
@@ -248,6 +269,17 @@ def verdict(judged):
                      f"after a full swing, memory {memory:.4f} mV at the input (gain {gain:.1f})  "
                      f"{'under' if ok else 'MISS, not under'} {MEMORY_LIMIT_MV} mV with none wrong")
 
+        # B's memory is held to the same figure unreferred, which is on the safe side
+        memory_b = first(values, f"decide_{corner}", "reset_memory_b_mv")
+        if memory_b is None:
+            lines.append(f"  reset of B at {corner}: the decide bench gave no memory of B")
+            passed = False
+            continue
+        ok = memory_b[0] < MEMORY_LIMIT_MV
+        passed &= ok
+        lines.append(f"  reset of B at {corner}: B minus B' moved {memory_b[0]:.4f} mV by a full swing  "
+                     f"{'under' if ok else 'MISS, not under'} {MEMORY_LIMIT_MV} mV")
+
     offsets = {corner: first(values, f"trip_{corner}", "offset_mv") for corner in BENCH_CORNERS}
     known = {corner: value[0] for corner, value in offsets.items() if value is not None}
     if len(known) != len(BENCH_CORNERS) or len(memories) != len(MEMORY_CORNERS):
@@ -292,14 +324,16 @@ def wiring_table(wiring):
 
 def describe(sizes):
     values = asdict(sizes)
-    return ", ".join(f"{SHORT_NAMES[name]} {value:g}" for name, value in values.items() if name != "charger_b_w")
+    return ", ".join(f"{SHORT_NAMES[name]} {value:g}" for name, value in values.items()
+                     if name != "charger_b_w" or sizes.charger_b_w != phases.Sizes.charger_b_w)
 
 
 def model_line(judged):
     ss_cold, ff_hot = judged.model["ss_cold"], judged.model["ff_hot"]
-    return (f"  model: delay {ss_cold.delay * 1e12:.0f} ps at ss_cold, energy {ff_hot.energy * 1e15:.1f} fJ at "
-            f"ff_hot, offset sigma {judged.model['tt'].offset_sigma * 1e3:.2f} mV at tt, "
-            f"C_A {ss_cold.c_a * 1e15:.1f} fF")
+    line = (f"  model: delay {ss_cold.delay * 1e12:.0f} ps at ss_cold, energy {ff_hot.energy * 1e15:.1f} fJ at "
+            f"ff_hot, offset sigma {judged.model['tt'].offset_sigma * 1e3:.2f} mV at tt")
+    # the 11T's figures come from ngspice runs, which give no C_A
+    return line if math.isnan(ss_cold.c_a) else f"{line}, C_A {ss_cold.c_a * 1e15:.1f} fF"
 
 
 # The loop
@@ -324,7 +358,11 @@ def judge(sizes, variant, folder, kit, say):
         except LoopError as error:
             judged.bench_errors["delay_ss_cold_shorted"] = str(error)
         say(f"  the wiring's resistance lengthens the delay at ss_cold by {judged.resistance:+.1%}")
-    judged.model = model_figures(sizes, judged.wiring, variant, judged.resistance)
+    else:
+        judged.resistance = shorted_share(judged, Path(folder) / "benches", kit)
+        say(f"  the wiring's resistance lengthens the delay at ss_cold by {judged.resistance:+.1%}, which the "
+            "spice search's netlist takes as a factor")
+    judged.model = model_figures(sizes, judged.wiring, variant, judged.resistance, Path(folder) / "search")
     say(model_line(judged))
     lines, judged.passed = verdict(judged)
     for line in lines:
@@ -336,7 +374,7 @@ GENERATOR = "python3 -m phalatch.sizing.loop"
 
 
 def run(variant="9t", out="build/sizing_loop", start=None, rounds=ROUNDS, candidates=None, say=print,
-        adopted_path=search.ADOPTED):
+        adopted_path=None):
     sizing.check_variant(variant)
     if not isinstance(rounds, int) or rounds < 1:
         raise LoopError(f"rounds must be a whole number of at least 1, got {rounds!r}")
@@ -372,10 +410,20 @@ def run(variant="9t", out="build/sizing_loop", start=None, rounds=ROUNDS, candid
                 say("  search: no candidate met every aim on this wiring; the loop stops")
                 break
         else:
-            chosen, met = phases.search(candidates=candidates or phases.CANDIDATES, base=base, wiring=wiring,
-                                        variant=variant, refused=refused)
-            say(f"  search: {len(met)} candidates met every aim" if met else
-                "  search: no candidate met every aim, so the one of least delay")
+            from phalatch.sizing import spice_search
+
+            # the spice search over the drawn sizes' neighbourhood, on this round's wiring
+            (out / f"round_{number}").mkdir(parents=True, exist_ok=True)
+            adopted = couplings.Adopted(wiring, drawn[-1].resistance, relative(drawn[-1].netlist))
+            couplings.write_adopted(out / f"round_{number}" / "wiring_11t.toml", wiring, adopted.resistance,
+                                    GENERATOR)
+            runner = spice_search.Runner(adopted, out / f"round_{number}" / "neighbourhood", kit, say=say)
+            listed = [item for item in (candidates or spice_search.neighbourhood(base)) if item not in refused]
+            chosen, _ = spice_search.search_grid(runner, candidates=listed)
+            if chosen is None:
+                say("  search: no candidate met every aim on this wiring; the loop stops")
+                break
+            chosen = chosen.sizes
         say(f"  chosen: {describe(chosen)}")
         if chosen == base:
             settled = True
@@ -399,10 +447,14 @@ def run(variant="9t", out="build/sizing_loop", start=None, rounds=ROUNDS, candid
     say(f"wrote {relative(path)}")
 
     # the search reads the settled layout's wiring, so that make sizing gives the same choice
-    if variant == "9t" and settled:
+    if adopted_path is None:
+        from phalatch.sizing import spice_search
+
+        adopted_path = search.ADOPTED if variant == "9t" else spice_search.WIRING
+    if settled:
         wiring_path = couplings.write_adopted(adopted_path, final.wiring, final.resistance, GENERATOR)
         say(f"wrote {relative(wiring_path)}")
-    elif variant == "9t":
+    else:
         say(f"the loop has not settled, so {relative(adopted_path)} is left as it is")
     return final, passed, settled
 

@@ -1,5 +1,5 @@
 * A behavioural strongarm whose figures follow from its parts: a 300 ps delay, 50 fF
-* charged from VDD once a cycle, 120 Mohm from VDD to VSS and A 0.25 mV above A'
+* charged from VDD once a cycle, 120 Mohm from VDD to VSS, A 0.25 mV above A' and B 0.1 mV above B'
 .subckt strongarm CLK INP INN OUTP OUTN VDD VSS
 
 * Outputs follow CLK on the side of the higher input, through matched 300 ps lines
@@ -18,8 +18,10 @@ SEMPTY STORE VSS CLK VSS SWITCH
 CSTORE STORE VSS 50f
 .model SWITCH sw vt=0.6 vh=0 ron=1k roff=1e12
 
-* Reset current and A nodes
+* Reset current, A and B nodes
 RLEAK VDD VSS 120meg
 BA_P a_p VSS V = V(VDD, VSS)
 BA_N a_n VSS V = V(VDD, VSS) - 0.25m
+BB_P b_p VSS V = V(VDD, VSS)
+BB_N b_n VSS V = V(VDD, VSS) - 0.1m
 .ends
