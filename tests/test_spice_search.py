@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from phalatch import benches, sizing
+from phalatch import kit as kits
 from phalatch.blocks import schematic, strongarm
 from phalatch.sizing import couplings, search, spice_search
 from phalatch.sizing import loop
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
 SIZES = replace(spice_search.BASE, input_w=8.0, charger_w=2.5, tail_w=12.0)
 WIRING = couplings.Adopted(couplings.Wiring((("a_p", "CLK", 0.5e-15), ("b_n", "tail", 1.25e-15)), "hand"),
                            0.0, "hand")
@@ -79,11 +79,17 @@ def fingers(lines):
 
 NINE_T = replace(spice_search.BASE, input_w=8.0, nlatch_w=7.0, nlatch_l=0.3, platch_w=8.0, charger_w=2.5,
                  tail_w=12.0, inverter_p_w=3.0, inverter_n_w=3.0)
-EXTRACTED = FIXTURES / "strongarm_9t_extracted.spice"
 
 
-def test_cards_of_the_nine_t_are_those_extracted():
-    extracted = [line for line in EXTRACTED.read_text().splitlines() if line.startswith("X")
+@pytest.fixture(scope="module")
+def extracted_nine_t(tmp_path_factory):
+    """The adopted 9T, drawn and extracted for these tests."""
+    netlist, _ = loop.draw_and_extract(NINE_T, "9t", tmp_path_factory.mktemp("nine_t"), kits.load())
+    return netlist
+
+
+def test_cards_of_the_nine_t_are_those_extracted(extracted_nine_t):
+    extracted = [line for line in extracted_nine_t.read_text().splitlines() if line.startswith("X")
                  and not {re.sub(r"__.*", "", net) for net in line.split()[1:5]} <= {"VDD", "VSS"}]
     ours = [line for line in spice_search.netlist_text(NINE_T, WIRING, "9t").splitlines() if line.startswith("X")]
     assert len(extracted) == 22
@@ -363,11 +369,11 @@ def worse_delay_of(netlist, folder):
     return spice_search.worse_delay(values)
 
 
-def test_delay_against_the_extracted_nine_t(tmp_path):
+def test_delay_against_the_extracted_nine_t(extracted_nine_t, tmp_path):
     """The extracted 9T with its resistors shorted, against the search netlist of its sizes and couplings."""
-    adopted = couplings.Adopted(couplings.read(EXTRACTED), 0.0, str(EXTRACTED))
+    adopted = couplings.Adopted(couplings.read(extracted_nine_t), 0.0, str(extracted_nine_t))
     ours = spice_search.write_netlist(NINE_T, adopted, tmp_path / "search.spice", "9t")
-    shorted = loop.without_resistance(EXTRACTED, tmp_path / "shorted.spice")
+    shorted = loop.without_resistance(extracted_nine_t, tmp_path / "shorted.spice")
     assert worse_delay_of(ours, tmp_path / "ours") == pytest.approx(worse_delay_of(shorted, tmp_path / "theirs"),
                                                                      rel=0.02)
 
