@@ -3,7 +3,7 @@ Design review
 
 The plan for the phalatch latches was reviewed once, and the review made ten
 findings (R1 to R10), a review of its floorplan change made four more (R11
-to R14), and a sizing study made R15 to R22, of which four are tabled here. The tables below give each finding with its fix and the test or
+to R14), and a sizing study made R15 to R22, of which five are tabled here. The tables below give each finding with its fix and the test or
 sign-off run that covers it in the repository today.
 
 Where a test or run does not exist yet, the table says so and names the row of
@@ -79,58 +79,15 @@ Findings
        which is a binding row of our own at the worst-corner figure plus a
        stated margin.
      - The faults tail_l_doubled and tail_l_doubled_datasheet of
-       ``signoff/strongarm.toml``. The delay row fails without the fault
-       (1252.6 ps at ss_cold in the 9T, 966.4 ps in the 11T), so
-       tail_l_doubled is listed for each variant with its faulted delay
-       (1262.6 and 976.5 ps). Each variant's datasheet row
-       ``delay_datasheet`` stands at its worst corner's delay plus 0.4 or
-       0.5% (1258 and 971 ps), and tail_l_doubled_datasheet must fail it
-       with the faulted figure; in the first CI run with the 9T row at
-       1265 ps it failed with 1269.4 ps. The sizing prints the doubled-tail delay at
-       every corner (``test_doubled_tail_is_slower``).
-   * - R4
-     - high
-     - In the 9T latch T3 has its drain on B, its source on tail and its gate
-       on A'. Drawn as ``cross_coupled``, its gate would be tied to B', which
-       shorts A' to B' once the block routes A'. The 9T input pair and the 11T
-       NMOS pair need separate sources on B and B', and one shared source pin
-       would short them. Both variants would fail LVS.
-     - ``diff_pair`` and ``cross_coupled`` take ``sources="common"`` or
-       ``sources="split"``, and ``diff_pair`` brings its gates out as pins (GA
-       and GB). The 9T block draws T3 and T4 as a ``diff_pair`` with a
-       common source on tail in the mirrored form, whose gates cross the axis
-       to pins under the other device (``crossed=True``), and wires those pins
-       to A' and A (``phalatch.blocks.strongarm``).
-     - The LVS check of the strongarm-9t sign-off run
-       (``signoff/strongarm.toml``) compares the 9T layout with its
-       schematic. ``test_diff_pair_netlist`` and ``test_cross_coupled_netlist``
-       in ``tests/test_prims.py`` draw each ABBA pair with common and with
-       split sources and check every device terminal in its netlist against
-       the pins and the drawn contacts, vias and gates, and
-       ``test_adb_diff_pair_netlist``, ``test_adb_cross_coupled_gates_reach_the_other_drain``
-       and ``test_adb_crossed_gates_reach_the_pin_under_the_other_device`` in
-       ``tests/test_mirrored.py`` do the same for the ADB form. The six ADB
-       cells of ``signoff/prims.toml`` pass drc and lvs on their own
-       (``test_adb_cells_pass_drc_and_lvs``). The 11T latch draws T3 and T4
-       as a ``cross_coupled`` ADB pair with split sources on B and B', and
-       the LVS check of the strongarm-11t run passes.
-   * - R5
-     - high
-     - The machine sets ``PDK=sky130A``. The kit's ``.spiceinit`` loads
-       ``psp103.osdi`` from under ``$PDK_ROOT/$PDK``, which does not exist for
-       sky130A, so every deck we run ourselves would stop on an unknown model.
-       The kit's xschemrc also follows ``$PDK``.
-     - ``Kit.env()`` in ``phalatch.kit`` sets ``PDK=ihp-sg13g2`` for every
-       ngspice deck, xschem netlist and PCell evaluation we run, and the Makefile
-       and ``.ci/run`` export ``PDK=ihp-sg13g2``.
-     - ``test_operating_point_under_foreign_pdk`` in ``tests/test_spice.py``
-       runs a one-transistor sg13_lv_nmos deck with ``PDK=sky130A`` in the
-       parent environment and expects an operating point.
-       ``test_env_overrides_foreign_kit`` in ``tests/test_kit.py`` checks
-       ``Kit.env()`` itself. ``test_schematic_netlists_under_a_foreign_pdk`` in
-       ``tests/test_block.py`` netlists the latch's schematic through
-       ``phalatch.blocks.schematic`` with ``PDK=sky130A`` in the parent
-       environment and finds sg13_lv_nmos and sg13_lv_pmos.
+       ``signoff/strongarm.toml``. Both latches meet the delay row with the
+       fault (the sign-off runs of 2026-12-25 and 2026-12-26: the 9T 657.6 ps
+       at ss_cold, 662.5 ps with T7's L doubled; the 11T 640.2 and 646.3 ps),
+       so tail_l_doubled is listed for each variant with both delays. Each
+       variant's datasheet row ``delay_datasheet`` stands at its worst
+       corner's delay plus 0.5% (661 and 644 ps), and
+       tail_l_doubled_datasheet must fail it with the faulted figure. The 9T
+       sizing prints the doubled-tail delay at every corner
+       (``test_doubled_tail_is_slower``).
    * - R6
      - high
      - With the first sizes the offset at tt is 2.9 mV from the input pair,
@@ -143,19 +100,19 @@ Findings
        variant with every term, and prefers a higher amplification gain to more
        latch area. A row that analysis and three recorded attempts show to be
        out of reach for a variant stays listed with its best figure.
-     - ``phalatch.sizing.phases`` closes delay, energy, offset, memory and
-       the losing output's stall together in one search, with the A nodes'
-       wiring from the extraction. Its energy estimate at ff_hot agrees with
-       the energy bench on the schematic within 40%
-       (``test_energy_estimate_at_ff_hot``). No size met every aim, and the
-       strongarm-9t run of 2026-12-25 gave 220 fJ at ff_hot and the 11T run
-       216 fJ, so the energy row stays listed for each variant (section
-       Sizing attempts of ``doc/strongarm.rst``).
-       The Monte Carlo with mismatch on one pair at a time puts the input
-       pair at 3.61 mV against 3.30 mV estimated, T3 and T4 at 1.90 against
-       1.96 mV and T1 and T2 at 1.72 against 0.99 mV (section Offset of
-       ``doc/strongarm.rst``; the last is listed as a miss). The kickback
-       bench gave 207 mV at tt on the 9T against the 20 mV stretch row.
+     - Each variant's search closes delay, energy, offset, memory and the
+       balanced state together on its extracted wiring: the 9T's on a lumped
+       transient model (``phalatch.sizing.search``), the 11T's by simulating
+       each candidate (``phalatch.sizing.spice_search``). The energy row is
+       listed for each variant with its attempts (section Sizing attempts of
+       ``doc/strongarm.rst``): 440.5 fJ at ff_hot for the 9T and 215.7 fJ for
+       the 11T in their sign-off runs, whose charge of the losing A node, both
+       B nodes and the load alone is 143.9 fJ at ff_hot. The Monte Carlo with
+       mismatch on one pair at a time puts the 9T's input pair at 3.68 mV
+       against 3.60 mV estimated, T3 and T4 at 0.82 against 0.93 mV and T1 and
+       T2 at 2.05 against 1.26 mV (section Offset of ``doc/strongarm.rst``; the
+       last is listed as a miss). The kickback stretch row stays listed (185 mV
+       on the 9T and 227 mV on the 11T at tt).
    * - R7
      - medium
      - A patch that halves an input device of the 9T sizing also runs in the
@@ -316,8 +273,8 @@ change by reading made findings R11 to R14. The case itself is I9.
 Sizing study
 ------------
 
-A sizing study of the 9T latch made further findings, of which R16, R17, R18
-and R22 bind the sizing, the floorplan and the benches.
+A sizing study of the 9T latch made further findings, of which R16, R17, R18,
+R21 and R22 bind the sizing, the floorplan and the benches.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +330,21 @@ and R22 bind the sizing, the floorplan and the benches.
        ss_cold and 435 against 441 fJ at ff_hot. Tests compare the sweeps'
        overlap difference with a hand figure and the model's metastable state
        with a DC operating point.
+   * - R21
+     - The 9T's placement rules do not fit the 11T, whose A nodes are the
+       drains of T3 and T4 and whose B nodes need chargers in the n-well. An
+       inverter NMOS beside the input pair would add some 1 fF to A, and CT3
+       and CT4 inside the n-well would make B climb through T3's row.
+     - The 11T has its own placement (T1 above T3, the inverter NMOS beside T3,
+       CT3 and CT4 at the n-well's lower edge above the ends of B) and its own
+       B budget from its first extraction.
+     - ``phalatch.blocks.compact`` draws the 11T with that placement, CT3 and
+       CT4 lifted two tracks so their tracks pass over the A line. Its first
+       extraction gave 7.05 fF on A and 4.53 fF on B, and the 11T's
+       ``wiring_b`` row (5.0 fF, in ``signoff/strongarm_datasheet_11t.toml``)
+       keeps 10% over it for larger devices. With the adopted sizes A carries
+       7.51 fF (listed against 4 fF) and B 4.86 fF, within its budget (the
+       loop's extraction of 2026-12-26).
    * - R22
      - A reset memory of 0.7 mV with 0.35 mV of systematic offset turns a
        -1 mV decision after a +1 mV one wrong.

@@ -94,56 +94,70 @@ The 11T latch
 ~~~~~~~~~~~~~
 
 The 11T latch (the reference paper, section II) has the same ports, output
-inverters and mirrored halves. It is still drawn in the first mirrored
-floorplan, row by row with Metal3 spines from ``phalatch.blocks.router``; its
-own compact floorplan comes next. Its rows from the bottom up are IN1, T7 and IN2;
-the input pair T5 and T6 with a common source on tail and drains on B and B';
-T3 and T4 as a ``cross_coupled`` ADB pair with split sources on B and B'; T1
-and T2; and IP1, CT1 and CT3 with their mirror images. a_n crosses on Metal2 at
-T3 and T4 and a_p at T1 and T2. The top row holds six PMOS switches in one
-n-well, so it is packed closer than the 9T's, and the A and B tracks of the
-pairs are stretched in Metal2 to the cell's width so that the outer devices can
-be reached. The layout is 12.38 um by 21.98 um with its ring (272.1 um2).
+inverters and mirrored halves, and ``phalatch.blocks.compact`` draws it with
+the same code. Its rows differ because its A nodes are the drains of T3 and T4
+and its input pair drains into B:
 
-The phase model takes the 11T's stack (T3 over T5 over T7), adds the time the
-input pair takes to pull B down by one threshold before T3 and T4 conduct, and
-counts B and B' discharged fully every cycle. The search chose:
-
-.. list-table:: The 11T's searched sizes
+.. list-table::
    :header-rows: 1
 
-   * - Device
-     - W, um
-     - L, um
-     - Fingers
-   * - T5, T6
-     - 6.0
-     - 0.5
-     - 2
-   * - T3, T4
-     - 3.0
-     - 0.2
-     - 2
-   * - T1, T2
-     - 2.0
-     - 0.13
-     - 2
-   * - CT1, CT2, CT3, CT4
-     - 1.0
-     - 0.13
-     - 1
-   * - T7
-     - 6.0
-     - 0.13
-     - 4
-   * - IP1, IP2
-     - 0.5
-     - 0.13
-     - 1
-   * - IN1, IN2
-     - 1.0
-     - 0.13
-     - 1
+   * - Row
+     - Left, outwards from the axis
+     - Axis
+     - Right
+   * - n-well tie
+     - VDD tie, with the CLK strap on Metal4 over it
+     -
+     -
+   * - PMOS (n-well)
+     - T1, CT3 lifted two tracks, CT1, IP1 upside down
+     - dummy and the T1/T2 gate crossing
+     - T2, CT4, CT2, IP2
+   * - channel
+     - the A line (T1, CT1 and both inverter gates), VDD; IN1 under IP1
+     -
+     - the mirror image
+   * - NMOS latch
+     - T3
+     - dummy and the T3/T4 gate crossing
+     - T4
+   * - channel
+     - A, B and VSS of T3, then VSS, tail and B of the row below
+     -
+     - the mirror image
+   * - input pair, upside down
+     - T5, and half of T7 at the row's end; INP under it
+     - dummy
+     - T6, the other half of T7; INN
+
+T1 sits directly above T3, so one Metal3 riser over T3's middle drain column
+joins the A line to T3's drain track. The inverter NMOS stands beside T3, so A
+reaches both inverter gates on the A line as in the 9T. The input pair is
+upside down, so its drain tracks face the source tracks of T3 and T4 and B
+needs a riser of four track pitches over T3's outer source column. CT3 and CT4
+stand in the n-well between T1 and T2 and the chargers of A, at its lower edge
+and just past the ends of T3 and T4. They are lifted by two track pitches, so
+their drain and source tracks pass over the A line and the VDD line, and B
+climbs to CT3 on a Metal3 riser from T3's source track, through the height of
+the NMOS latch row and no further. Their sources run in to the VDD riser over
+T1's outer dummy, and their gates are lifted onto the CLK line beside those of
+CT1 and CT2. CLK, VDD and VSS take the same spines as in the 9T, at the outer
+edges and away from A and B.
+
+The T3/T4 row's highest track sits 0.12 um further from the PMOS row than in
+the 9T, because the crossing's body-tied Metal1 plate reaches past its gate
+track towards the via of T1 and T2's body track. a_p crosses on Metal2 at T1
+and T2 and a_n at T3 and T4, so each A node passes one Metal2 and one Metal3
+crossing.
+
+.. figure:: strongarm_11t_layout.png
+   :width: 60%
+
+   The 11T latch with the adopted sizes, 15.68 um by 18.29 um with its ptap
+   ring (286.7 um2). Rendered with ``python3 doc/render_layout.py
+   build/strongarm_11t/strongarm.gds doc/strongarm_11t_layout.png --width 700``
+   from the GDS that ``make layout VARIANT=11t`` builds, the one the
+   strongarm-11t sign-off run of 2026-12-26 checked.
 
 Why the latch pairs are not common-centroid
 -------------------------------------------
@@ -168,7 +182,8 @@ decision at the end of the second evaluation phase, 500 MHz clock, VCM 0.6 V,
 10 fF on each output, no mismatch. The rows come from the sign-off runs of
 2026-12-25: the first build, the first mirrored floorplan with the first sizing
 table and with the first searched sizes, the 11T, and the compact 9T with the
-adopted sizes.
+adopted sizes; the last row is the compact 11T of the strongarm-11t run of
+2026-12-26.
 
 .. list-table:: Systematic offset of the extracted latch, mV
    :header-rows: 1
@@ -221,6 +236,14 @@ adopted sizes.
      - +0.020
      - -0.004
      - -0.020
+   * - 11T, compact floorplan, adopted sizes
+     - -0.246
+     - -0.254
+     - -0.129
+     - -0.441
+     - -0.285
+     - -0.207
+     - -0.301
 
 Outside the specification's common mode the balance is weaker. At VCM 1.0 V the
 trip bench gives -0.98 mV on the adopted 9T at tt (a run of 2026-12-25 with the
@@ -233,8 +256,21 @@ each of its couplings. On the compact 9T the totals of a_p and a_n differ by
 0.01 fF and the largest difference, 0.039 fF, is a_p to VDD against a_n to VDD,
 with nearly the opposite difference on VSS. It comes from the twist itself.
 ``a_p`` crosses on Metal2 over the VDD plate of the PMOS pair and ``a_n`` over
-the VSS plate of the NMOS pair, and both plates are at AC ground. In the 11T run
-a_p and a_n differ by 0.002 fF and the largest difference is 0.045 fF, A to VDD.
+the VSS plate of the NMOS pair, and both plates are at AC ground. On the
+compact 11T the totals differ by 0.022 fF (a_n the larger) and the largest
+difference is 0.077 fF, a_n to VSS against a_p to VSS, with the opposite
+difference of 0.056 fF to VDD.
+
+The compact 11T trips at -0.13 to -0.44 mV, inside the project's aim of
+0.5 mV but well off the 9T's. With every resistor of its extracted netlist
+shorted, the trip bench gives -0.08 mV at tt and -0.12 mV at ff_hot (runs of
+2026-12-26 on the loop's extraction), so about two thirds of it comes from the
+wiring's resistance. The resistance between the device terminals of a_p
+matches that of a_n within 0.1 ohm (51.1 ohm from T3's drain to T4's gate,
+49.9 ohm from T1's drain to T2's gate), as do those of B, tail, CLK, VDD and
+VSS, but Magic's resistor networks of the two nodes differ in shape, so their
+coupling capacitors hang from different points. We have not traced it
+further.
 
 Wiring of each net
 ~~~~~~~~~~~~~~~~~~
@@ -248,10 +284,12 @@ tt (gate ``cgg_mid``, NMOS drain and source ``cdd_on``, PMOS ``cdd_off``) times
 each extracted device's width, counting each finger's diffusion. The budget
 of the floorplan is held by rows of our own, ``wiring_a`` (4 fF),
 ``wiring_tail`` (3 fF) and ``wiring_out`` (2 fF) for both variants and
-``wiring_b`` (1.5 fF) for the 9T. The 11T's B budget is set from its own
-floorplan. These rows never stand in for a row of the specification.
+``wiring_b`` (1.5 fF) for the 9T. The 11T's B budget is 5.0 fF, set from its
+first compact extraction (4.53 fF, with the first sizes) with 10% for the larger
+devices the sizing takes, since most of B's wiring is the device columns beside
+VSS, tail and A. These rows never stand in for a row of the specification.
 
-.. list-table:: Wiring, fF (sign-off runs of 2026-12-25)
+.. list-table:: Wiring, fF (sign-off runs of 2026-12-25 and 2026-12-26)
    :header-rows: 1
 
    * - Net
@@ -259,31 +297,41 @@ floorplan. These rows never stand in for a row of the specification.
      - 9T, first mirrored build
      - 9T, compact, first table
      - 9T, compact, adopted sizes
-     - 11T
+     - 11T, first mirrored build
+     - 11T, compact, first sizes
+     - 11T, compact, adopted sizes
    * - a_p, a_n
      - 4
      - 12.00
      - 7.59
      - 9.95
      - 11.18
+     - 7.05
+     - 7.51
    * - b_p, b_n
-     - 1.5 (9T)
+     - 1.5 (9T), 5.0 (11T)
      - 5.26
      - 4.10
      - 4.56
      - 6.96
+     - 4.53
+     - 4.86
    * - tail
      - 3
      - 7.49
      - 7.16
      - 9.09
      - 8.68
+     - 7.88
+     - 9.30
    * - OUTP, OUTN
      - 2
      - 2.89
      - 1.42
      - 2.49
      - 4.08
+     - 1.42
+     - 1.47
 
 With the first sizing table the compact floorplan takes A from 12.0 to 7.6 fF
 and the outputs within their budget. The adopted sizes are larger (T1 and T2 of
@@ -429,16 +477,95 @@ model's share of T1 and T2 in the offset is 1.26 mV at tt against 2.05 mV from
 The 11T
 ~~~~~~~
 
-The 11T is sized by the earlier phase model (``phalatch.sizing.phases``), on
-the extracted device model and with a wiring guess (13 fF on each A node, 6 fF
-on B, 4.5 fF on each output), over the candidate set its present floorplan was
-drawn for. The NMOS stack (T3 over T5 over T7) is solved for its branch current
-against the common-mode A voltage; amplification and regeneration are one
-trajectory of the A nodes' common mode and difference from the CLK edge, with
-the time the input pair takes to pull B down by one threshold before T3 and T4
-conduct; energy counts B and B' discharged fully every cycle. The search picks
-the least energy among sizes that meet 560 ps, 4 mV sigma at tt and 0.1 mV of
-memory, and where none does, the least delay.
+The 11T has no lumped model. Its search (``phalatch.sizing.spice_search``)
+simulates each candidate with the project's own decks on a netlist written the
+way extraction writes the latch: one card per finger with ``pre_layout=0``, the
+drain of each pair in the shared middle column and its sources in the outer
+ones (``ad`` = 0.19 um times the finger width, ``as`` = 0.34 um times it, and
+their perimeters), and every coupling of ``phalatch/sizing/wiring_11t.toml``
+as a capacitor between its own two nets. The delay is scaled by the share the
+wiring's resistance adds at ss_cold, which the loop measures by shorting the
+extracted netlist's resistors (+4.5% on the adopted layout). On the extracted
+9T, the same writer with the same couplings decides within 1% of the extracted
+netlist with its resistors shorted (635.6 against 629.6 ps at ss_cold,
+``tests/test_spice_search.py``).
+
+A candidate is screened on the outputs at the balanced state (an operating
+point with CLK high and no input, ``phalatch/sizing/balance.sp``), the delay at
+ss_cold and the energy at ff_hot, and the cheapest are then judged on the delay
+at every corner, the decide bench at ss_hot and ss_cold and the offset. The
+offset sigma of each pair comes from Pelgrom's law with the kit's mismatch
+coefficients, each pair weighted by the trip point shift that a 10 mV threshold
+step or a 2% current step of one device gives on the search netlist at tt
+(T3's threshold moves the trip point by 0.26 to 0.31 of itself, T1's by 0.10 to
+0.15). The aims are those of the 9T, with B's memory of a full swing (the
+change a +50 mV decision leaves on B minus B' as the next reset ends, taken
+against the same input after a small decision) held to the memory aim without
+any gain, which is on the safe side.
+
+The wide grid (input pair 8 to 10 um, T3 and T4 2 to 4 um, T1 and T2 3 to
+6 um, T7 6 to 12 um and the inverters, 864 candidates) ran once on the first
+compact extraction, in a run of 2026-12-26 of about 30 minutes. Its choice was
+T5 and T6 of 9 um, T3 and T4 of 3 um, T1 and T2 of 4 um, T7 of 8 um, at 645 ps
+and 204.7 fJ in the search and 665 ps and 207.8 fJ on its extracted layout. The
+loop (``python3 -m phalatch.sizing.loop --variant 11t``) then searched the
+neighbourhood of each drawn candidate (every size one step each way) on its own
+extraction. It settled on the sizes below, with the search at 642 ps at ss_cold
+against the benches' 617.5 and 640.2 ps (+1 and -1 mV) and 214.3 fJ at ff_hot
+against 215.7 fJ, within the 5% of R18. ``make sizing VARIANT=11t`` searches
+that neighbourhood again on the committed wiring and gives the same choice in
+about two minutes on seven cores.
+
+.. list-table:: The 11T's sizes
+   :header-rows: 1
+
+   * - Device
+     - W, um
+     - L, um
+     - Fingers
+   * - T5, T6
+     - 10.0
+     - 0.3
+     - 2
+   * - T3, T4
+     - 3.0
+     - 0.2
+     - 2
+   * - T1, T2
+     - 4.0
+     - 0.13
+     - 2
+   * - CT1, CT2, CT3, CT4
+     - 1.0
+     - 0.13
+     - 1
+   * - T7
+     - 10.0
+     - 0.13
+     - 4, drawn as two halves
+   * - IP1, IP2
+     - 0.75
+     - 0.13
+     - 1
+   * - IN1, IN2
+     - 1.0
+     - 0.13
+     - 1
+
+From a full swing the reset leaves 0.0245 mV on A minus A' at ss_hot (0.013 mV
+at the input with the measured gain of 1.9) and 0.0058 mV at ss_cold, and B
+minus B' moves by 0.0005 and 0.0025 mV (the loop's benches on the adopted
+layout). One round of the loop took CT3 and CT4 down to 0.5 um for 1.5 fJ, and
+B's memory at ss_hot rose to 0.103 mV. That round is why B's memory is now one
+of the search's aims.
+
+The search netlist and the schematic disagree. The schematic of the same
+table, given ``pre_layout=0`` and the same capacitors, decides at 603 ps at
+ss_cold where the search netlist takes 652 ps. xschem writes each pair as one
+card of two fingers, and the kit's model gives one such card a different result
+from two cards of one finger. We have not traced the parameter. The comparison
+stays in the tests as a listed miss, and schematic estimates of the delay read
+about 8% short of the extracted latch.
 
 Measured after extraction
 -------------------------
@@ -508,6 +635,72 @@ than the 500 MHz half-period still gives its delay.
 Offset sigma over 40 samples at tt is 4.01 mV and the mean -1.41 mV, the area
 291.8 um2. Delay, decisions, offset, leakage and area are met; energy is not,
 and stays in ``signoff/pending`` with these figures.
+
+The strongarm-11t sign-off run of 2026-12-26 with the adopted sizes of the
+compact 11T:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - sf
+     - fs
+     - Limit
+   * - delay at +1 / -1 mV, ps
+     - 318 / 335
+     - 512 / 540
+     - 617 / 640
+     - 246 / 269
+     - 214 / 226
+     - 326 / 339
+     - 315 / 335
+     - 700
+   * - energy, fJ
+     - 147
+     - 123
+     - 103
+     - 216
+     - 180
+     - 144
+     - 149
+     - 120
+   * - wrong of 34 decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - reset leakage at 27 C, nA
+     - 0.39
+     - 0.034
+     - 0.034
+     - 2.8
+     - 2.8
+     - 0.42
+     - 0.69
+     - 50
+   * - kickback, mV (stretch)
+     - 227
+     - 212
+     - 199
+     - 333
+     - 346
+     - 236
+     - 230
+     - 20
+
+Offset sigma over 40 samples at tt is 4.09 mV and the mean -0.77 mV, the area
+286.7 um2. Delay, decisions, offset, leakage and area are met, and the delay
+with 60 ps to spare at the worst corner; energy is not, and stays in
+``signoff/pending`` with these figures.
 
 Sizing attempts
 ~~~~~~~~~~~~~~~
@@ -653,6 +846,101 @@ rows. With the analysis of R16 (T1, T2 and
 the chargers alone take 321 fJ of the adopted 441 fJ) the energy row is out of
 reach for this topology and offset, and it stays listed with its best figure.
 
+The 11T's attempts, in the same form; the sign-off runs are of 2026-12-26
+unless named otherwise, and attempts 3 and 5 come from the loop's own benches
+on their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 24 6 24 8 8 12
+
+   * - #
+     - Sizes (T5 / T3 / T1 / CT1 / CT3 / T7 / inverters P, N)
+     - Wiring
+     - Delay tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs
+     - Wrong
+     - Energy tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs
+     - Sigma, mV
+     - Area, um2
+     - Run
+   * - 1
+     - 6/0.5, 3/0.2, 2, 1, 1, 6, 0.5, 1.0; first mirrored floorplan
+     - 11.2 / 7.0 / 8.7 / 4.1
+     - 547, 874, 968, 449, 367, 560, 540
+     - 0
+     - 148 to 153 at tt, sf, fs; 122 at ss_hot; 217 at ff_hot; 185 at
+       ff_cold
+     - 3.03
+     - 272.1
+     - strongarm-11t in the clean-clone CI of 2026-12-25
+   * - 2
+     - as 1; compact floorplan
+     - 7.05 / 4.53 / 7.88 / 1.42
+     - 450, 726, 819, 373, 299, 458, 446
+     - 0
+     - 127, 106, 88, 186, 156, 124, 129
+     - 3.44
+     - 245.0
+     - sign-off, partial (attempt-11t-compact-first)
+   * - 3
+     - 9/0.3, 3/0.2, 4, 1.5, 1, 8, 0.75, 1.0; the wide search's choice
+     - 7.60 / 4.79 / 8.74 / 1.47
+     - 349, 560, 665, 277, 236, 356, 346
+     - 0 at ss_hot, ss_cold
+     - ff_hot 208
+     - 4.00 (search)
+     - 278.9
+     - benches
+   * - 4
+     - 10/0.3, 3/0.2, 4, 1, 1, 10, 0.75, 1.0 (adopted)
+     - 7.51 / 4.86 / 9.30 / 1.47
+     - 335, 540, 640, 269, 226, 339, 335
+     - 0
+     - 147, 123, 103, 216, 180, 144, 149
+     - 4.09
+     - 286.7
+     - sign-off (strongarm-11t)
+   * - 5
+     - as 4 with CT3 and CT4 of 0.5 um
+     - 7.51 / 4.77 / 9.30 / 1.47
+     - ss_cold 640
+     - 0 at ss_hot, ss_cold
+     - ff_hot 214
+     - 3.97 (search)
+     - 286.7
+     - benches
+   * - 6
+     - as 4 with T3 and T4 of 2 um
+     - 7.29 / 4.63 / 9.30 / 1.47
+     - 347, 573, 685, 277, 231, 351, 348
+     - 0
+     - 139, 117, 98, 202, 170, 136, 141
+     - 4.19
+     - 278.9
+     - sign-off, partial (attempt-11t-t3-2um)
+
+Attempt 2 shows what the compact floorplan alone gives: A's wiring falls from
+11.2 to 7.05 fF and the delay at ss_cold from 968 to 819 ps, still over the row
+with the first sizes. Attempts 3 and 4 are the search's and the loop's, and
+attempt 4 meets the delay row with 60 ps to spare. Attempts 5 and 6 aim at the
+energy row. Smaller chargers of B save 1.5 fJ, and B's memory of a full swing
+at ss_hot rises to 0.103 mV. Smaller T3 and T4 save 13.6 fJ and keep the delay
+row (685 ps at ss_cold), but miss the search's 650 ps aim, which leaves the
+margin for the tail fault and for the wiring to grow; 202.1 fJ is the least
+energy of any 11T that meets every other row.
+
+The energy row is out of reach for the 11T by charge alone. Each decision
+empties the losing A node and both B nodes, which CT1 or CT2 and CT3 and CT4
+then fill from VDD, and charges the 10 fF load. With the capacitance of each
+net from the wiring table (device and wiring at tt), that is VDD^2 (10 fF +
+C_A + 2 C_B) = 1.32^2 x (10 + 29.4 + 2 x 21.6) fF = 143.9 fJ at ff_hot on the
+adopted sizes, and 1.32^2 x (10 + 24.3 + 2 x 18.0) fF = 122.5 fJ even with the
+first sizes of attempt 2, which miss the delay row by 119 ps. The input pair
+cannot shrink much, because it sets the offset (3.28 mV of the search's
+3.94 mV at these sizes, against 4.09 mV over 40 samples). The energy bench split by branch agrees: on the adopted 11T at
+ff_hot CT3 and CT4 draw 89.6 fJ, T1 and T2 60.9 fJ, CT1 and CT2 33.3 fJ, the
+inverters 14.5 fJ and the load 17.4 fJ of 215.7 fJ.
+
 Energy by branch
 ~~~~~~~~~~~~~~~~
 
@@ -714,13 +1002,15 @@ The tail fault
 
 Doubling T7's L moves the adopted 9T's delay by 0.7% at ss_cold (657.6 to
 662.5 ps) and 4.8% at ss_hot (596.4 to 624.8 ps), bench runs of 2026-12-25 on
-the extracted layout with T7 at 0.26 um; the 11T's moves by 1.0% at ss_cold
-(966.4 to 976.5 ps). The 9T meets the delay row with the fault too, so
-tail_l_doubled cannot be caught there and stays listed with both delays; the
-design is not slowed to catch it. Each variant's datasheet delay row
-(``delay_datasheet``, our own, in ``signoff/strongarm_datasheet_$variant.toml``)
-is set at the worst corner's delay plus 0.5% (661 ps for the 9T, 971 ps for the
-11T), and tail_l_doubled_datasheet must fail it.
+the extracted layout with T7 at 0.26 um. The adopted 11T's moves by 1.0% at
+ss_cold (640.2 to 646.3 ps) and 3.8% at ss_hot (540.3 to 560.7 ps), the
+fault's runs in the strongarm-11t sign-off run of 2026-12-26. Both latches meet
+the delay row with the fault too, so tail_l_doubled cannot be caught there and
+stays listed with both delays; the design is not slowed to catch it. Each
+variant's datasheet delay row (``delay_datasheet``, our own, in
+``signoff/strongarm_datasheet_$variant.toml``) is set at the worst corner's
+delay plus 0.5% (661 ps for the 9T, 644 ps for the 11T), and
+tail_l_doubled_datasheet must fail it.
 
 Offset
 ------
@@ -760,13 +1050,17 @@ aim of the sizing.
      - 3.03
      - +0.00
      - +94.8 mV
+   * - strongarm-11t, compact floorplan, adopted sizes, 2026-12-26
+     - 4.09
+     - -0.77
+     - +75.2 mV
 
-Both rows are met. 40 samples leave the sigma uncertain by about 11% and the
-mean by about 0.6 mV, so the adopted 9T's mean of -1.41 mV is 2.2 standard
+Both rows are met in every run. 40 samples leave the sigma uncertain by about
+11% and the mean by about 0.6 mV, so the adopted 9T's mean of -1.41 mV is 2.2 standard
 errors from zero while its trip bench gives -0.012 mV at tt; the 500 samples
 below give +0.23 mV. The half_width_input fault (T5 at half width in the
 sizing, drawn as it reads and clean in LVS) is caught by the offset_mean row
-with the figure past its limit in both runs.
+with the figure past its limit in every run.
 
 .. list-table:: Mismatch on one pair at a time, 9T, tt, 40 samples each (seeds 1 to 40)
    :header-rows: 1
@@ -818,6 +1112,15 @@ The decks are in ``benches/`` and each prints the figures its rows read.
 ``phalatch.characterise.decisions`` judges the waveforms they write: a decision
 is right only when the winner crosses VDD/2 and is above it at the end of the
 evaluation phase while the loser stays below VDD/2 throughout.
+
+The decide bench also writes B minus B' to a second file. During reset T5 and
+T6 still see the next input, so B minus B' as a reset ends carries that input
+and the latch's own imbalance (-0.143 mV before each +1 mV decision and
+-0.037 mV before each -1 mV one on the adopted 11T at ss_hot, in its sign-off
+run of 2026-12-26). Its post-processor
+therefore reports ``reset_memory_b_mv``, the change of B minus B' before the
+last -1 mV decision, which follows the +50 mV one, against the same before the
+previous -1 mV decision, which follows a +1 mV one.
 
 .. list-table:: One run of each bench on the extracted latch at tt
    :header-rows: 1

@@ -1,6 +1,7 @@
 import docutils.core
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -379,3 +380,103 @@ def test_project_config_names_the_seven_corners():
 
 def test_vcm_figure_names():
     assert [compare.vcm_edp(volts) for volts in (0.4, 1.0)] == ["vcm.edp_vcm0p4_fj_ps", "vcm.edp_vcm1p0_fj_ps"]
+
+
+# Common modes where a latch decides wrong
+def set_wrong(run, level, wrong, keep_edp=False):
+    """The count of wrong decisions at one common mode, with its energy-delay product dropped as signoff drops it."""
+    row = f"vcm_wrong_{level}"
+    edit_values(run, keep=lambda fields: keep_edp or fields[0] != f"vcm_edp_{level}",
+                change=lambda fields: [fields[0], fields[1], repr(float(wrong)), *fields[3:]]
+                if fields[0] == row else fields)
+
+    def change(document):
+        if not keep_edp:
+            document["figures"].pop(f"spec.vcm_edp_{level}")
+        document["figures"][f"spec.{row}"] = float(wrong)
+
+    edit_report(run, change)
+
+
+@pytest.mark.parametrize("wrong", [1, 4, 9])
+def test_point_that_decides_wrong_is_shown_with_its_count(tmp_path, capsys, wrong):
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "1p0", wrong)
+    status, out, err = run_main(capsys, run, ELEVEN)
+    assert status == 0, err
+    assert re.search(rf"^ +1\.0 +decides wrong, {wrong} of 9 +82000$", out, re.MULTILINE)
+    assert f"the 9T decides wrong at VCM 1.0 V: {wrong} of its 9 decisions at 1 mV, so it has no EDP there" in out
+
+
+def test_point_that_decides_wrong_in_the_11t(tmp_path, capsys):
+    run = copy_run(ELEVEN, tmp_path)
+    set_wrong(run, "0p4", 2)
+    status, out, err = run_main(capsys, NINE, run)
+    assert status == 0, err
+    assert re.search(r"^ +0\.4 +90000 +decides wrong, 2 of 9$", out, re.MULTILINE)
+
+
+def test_missing_point_with_no_wrong_decision_fails(tmp_path):
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "1p0", 0)
+    with pytest.raises(CompareError, match="vcm.edp_vcm1p0_fj_ps in run strongarm-9t: no value, and "
+                                           "vcm.wrong_vcm1p0 says no decision was wrong, so nothing explains it"):
+        compare.compare([run, ELEVEN], CONFIG)
+
+
+def test_point_with_a_figure_and_a_wrong_decision_fails(tmp_path):
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "0p9", 1, keep_edp=True)
+    with pytest.raises(CompareError, match="vcm.edp_vcm0p9_fj_ps in run strongarm-9t is 65000, though "
+                                           "vcm.wrong_vcm0p9 says 1 of 9 decisions were wrong"):
+        compare.compare([run, ELEVEN], CONFIG)
+
+
+@pytest.mark.parametrize("wrong, message", [
+    (10, "vcm.wrong_vcm1p0 in run strongarm-9t is 10, more than the 9 decisions that vcm.judged says were judged"),
+    (1.5, "vcm.wrong_vcm1p0 in run strongarm-9t is 1.5, which is no count of decisions"),
+    (-1, "vcm.wrong_vcm1p0 in run strongarm-9t is -1, which is no count of decisions"),
+])
+def test_wrong_count_that_is_no_count_fails(tmp_path, wrong, message):
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "1p0", wrong)
+    with pytest.raises(CompareError, match=message):
+        compare.compare([run, ELEVEN], CONFIG)
+
+
+@pytest.mark.parametrize("row, figure", [("vcm_wrong_0p6", "vcm.wrong_vcm0p6"), ("vcm_judged", "vcm.judged")])
+def test_missing_wrong_count_fails(tmp_path, row, figure):
+    run = copy_run(ELEVEN, tmp_path)
+    edit_values(run, keep=lambda fields: fields[0] != row)
+    edit_report(run, lambda document: document["figures"].pop(f"spec.{row}"))
+    with pytest.raises(CompareError, match=f"{figure} in run strongarm-11t: spec/values.csv holds no value"):
+        compare.compare([NINE, run], CONFIG)
+
+
+def test_least_edp_passes_over_a_point_that_decides_wrong(tmp_path):
+    # the 9T's least is 52000 at 0.7 V; with 0.7 V wrong it is 55000 at 0.8 V, ahead of 60000 at 0.6 V
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "0p7", 3)
+    sweep = compare.sweeps(load(run, ELEVEN))
+    assert compare.least_edp(sweep, "9t") == (0.8, 55000.0)
+    assert compare.least_edp(sweep, "11t") == (0.8, 57000.0)
+
+
+def test_least_edp_in_either_order():
+    def sweep_of(edp):
+        points = [compare.Point(value, 0 if value else 2, 9) for value in edp]
+        return compare.Sweeps({}, {}, {"9t": points, "11t": points})
+
+    assert compare.least_edp(sweep_of([None, 2.0, 1.0, 3.0, 4.0, 5.0, 6.0]), "9t") == (0.6, 1.0)
+    assert compare.least_edp(sweep_of([None, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]), "9t") == (0.5, 1.0)
+    with pytest.raises(CompareError, match="the 9T decides wrong at every common mode"):
+        compare.least_edp(sweep_of([None] * 7), "9t")
+
+
+def test_plot_is_drawn_with_a_point_that_decides_wrong(tmp_path, capsys):
+    run = copy_run(NINE, tmp_path)
+    set_wrong(run, "1p0", 4)
+    vcm = tmp_path / "vcm.png"
+    status, _, err = run_main(capsys, run, ELEVEN, "--vcm-plot", vcm)
+    assert status == 0, err
+    assert vcm.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -148,6 +148,7 @@ def test_vcm_figures(capsys):
         "edp_vcm0p6_fj_ps": [pytest.approx(18000, abs=1e-3)],
         "delay_vcm0p8_ps": [pytest.approx(250, abs=1e-6)], "energy_vcm0p8_fj": [pytest.approx(60, abs=1e-6)],
         "edp_vcm0p8_fj_ps": [pytest.approx(15000, abs=1e-3)],
+        "wrong_vcm0p6": [0.0], "wrong_vcm0p8": [0.0], "judged": [4.0],
     }
 
 
@@ -163,6 +164,18 @@ def test_wrong_decision_gives_no_edp(capsys, tmp_path, name, case, kept, reason)
     values = benches.every_value(out)
     assert reason in out and kept in values
     assert "edp_vcm0p8_fj_ps" not in values and "edp_vcm0p6_fj_ps" in values
+
+    # the count that the comparison study shows in place of the missing product
+    assert values["wrong_vcm0p8"] == [1.0] and values["wrong_vcm0p6"] == [0.0]
+    assert values["judged"] == [4.0]
+
+
+def test_wrong_delay_and_energy_decisions_add_up(capsys, tmp_path):
+    folder = sweep(tmp_path, {"vcm_delay_0.8v.txt": "vcm_delay_loser_above_half.txt",
+                              "vcm_energy_0.8v.txt": "vcm_energy_loser_above_half.txt"})
+    values = figures(capsys, *VCM, folder=folder)
+    assert values["wrong_vcm0p8"] == [2.0]
+    assert "edp_vcm0p8_fj_ps" not in values and "delay_vcm0p8_ps" not in values
 
 
 @pytest.mark.parametrize("common_v, right", [(0.60009, True), (0.60011, False), (0.59991, True), (0.59989, False)])
@@ -449,6 +462,7 @@ def test_signoff_runs_the_same_posts_and_records_every_figure():
     wanted = {f"vdiff.delay_{millivolts}mv_ps" for millivolts in benches.VDIFF_MILLIVOLTS}
     wanted |= {f"vdiff.energy_{millivolts}mv_fj" for millivolts in benches.VDIFF_MILLIVOLTS}
     wanted |= {f"vcm.edp_vcm{volts.replace('.', 'p')}_fj_ps" for volts in benches.VCM_VOLTS}
+    wanted |= {f"vcm.wrong_vcm{volts.replace('.', 'p')}" for volts in benches.VCM_VOLTS} | {"vcm.judged"}
     wanted |= {"feedthrough.feedthrough_mv", "feedthrough.feedthrough_rise_mv", "feedthrough.feedthrough_fall_mv",
                "kickback.kickback_mv"}
     assert wanted <= read

@@ -55,15 +55,27 @@ def vdiff_energy(millivolts: int) -> str:
     return f"vdiff.energy_{millivolts}mv_fj"
 
 
-def vcm_edp(volts: float) -> str:
-    level = f"{volts:.1f}".replace(".", "p")
-    return f"vcm.edp_vcm{level}_fj_ps"
+def vcm_level(volts: float) -> str:
+    return f"{volts:.1f}".replace(".", "p")
 
+
+def vcm_edp(volts: float) -> str:
+    return f"vcm.edp_vcm{vcm_level(volts)}_fj_ps"
+
+
+def vcm_wrong(volts: float) -> str:
+    return f"vcm.wrong_vcm{vcm_level(volts)}"
+
+
+VCM_JUDGED = "vcm.judged"
+EDP_FIGURES = tuple(vcm_edp(volts) for volts in VOLTS)
 
 FIGURES = (
     *(vdiff_delay(millivolts) for millivolts in MILLIVOLTS),
     *(vdiff_energy(millivolts) for millivolts in MILLIVOLTS),
-    *(vcm_edp(volts) for volts in VOLTS),
+    *EDP_FIGURES,
+    *(vcm_wrong(volts) for volts in VOLTS),
+    VCM_JUDGED,
     FEEDTHROUGH,
     DELAY,
     ENERGY,
@@ -331,6 +343,9 @@ class Pair:
     nine: dict[str, tuple[float, ...]]
     eleven: dict[str, tuple[float, ...]]
 
+    def of(self, variant: str) -> dict[str, tuple[float, ...]]:
+        return self.nine if variant == NINE else self.eleven
+
 
 def pair(runs, figure: str) -> Pair:
     """A figure of both latches at every corner of its rows, with the problems of both runs raised together."""
@@ -385,12 +400,83 @@ def check(runs, figures=FIGURES):
     missing = {}
     for figure in figures:
         try:
-            pair(runs, figure)
+            if figure in EDP_FIGURES:
+                vcm_point(runs, VOLTS[EDP_FIGURES.index(figure)])
+            else:
+                pair(runs, figure)
         except CompareError as error:
             missing[figure] = error.problems
     if missing:
+        problems = dict.fromkeys(problem for found in missing.values() for problem in found)
         raise CompareError(f"{len(missing)} of {len(figures)} figures cannot be compared:",
-                           *(f"  {problem}" for problems in missing.values() for problem in problems))
+                           *(f"  {problem}" for problem in problems))
+
+
+# Points of the vcm sweep
+@dataclass(frozen=True)
+class Point:
+    edp: float | None
+    wrong: int
+    judged: int
+
+    def describe(self) -> str:
+        if self.edp is None:
+            return f"decides wrong, {self.wrong} of {self.judged}"
+        return f"{self.edp:g}"
+
+
+def count_of(run: Run, figure: str, value: float) -> int:
+    if value != int(value) or value < 0:
+        raise CompareError(f"{figure} in run {run.name} is {value:g}, which is no count of decisions")
+    return int(value)
+
+
+def recorded_nowhere(run: Run, figure: str) -> bool:
+    """Whether the run holds no value of the figure's row at all, as signoff leaves a row that no corner measured."""
+    row = run.config.row(figure)
+    if row is None:
+        return False
+    key = f"spec.{row['name']}"
+    return (not any(entry["row"] == row["name"] for entry in run.values)
+            and not any(name == key or name.startswith(f"{key}.") for name in run.figures))
+
+
+def vcm_point(runs, volts: float) -> dict[str, Point]:
+    """The energy-delay product of both latches at one common mode, or the count of wrong decisions that stands in
+    for it. A point with neither figure, or with both, is refused."""
+    runs = by_variant(runs)
+    judged, wrong = pair(runs, VCM_JUDGED), pair(runs, vcm_wrong(volts))
+    figure = vcm_edp(volts)
+    points, problems, units = {}, [], set()
+    for variant, run in runs.items():
+        try:
+            count = count_of(run, VCM_JUDGED, judged.of(variant)[TYPICAL][0])
+            found = count_of(run, wrong.figure, wrong.of(variant)[TYPICAL][0])
+            if found > count:
+                raise CompareError(f"{wrong.figure} in run {run.name} is {found}, more than the {count} decisions "
+                                   f"that {VCM_JUDGED} says were judged")
+            if recorded_nowhere(run, figure):
+                if found == 0:
+                    raise CompareError(f"{figure} in run {run.name}: no value, and {wrong.figure} says no decision "
+                                       "was wrong, so nothing explains it")
+                points[variant] = Point(None, found, count)
+                continue
+            edp = reading(run, figure)
+            if list(edp.values) != [TYPICAL] or len(edp.values[TYPICAL]) != 1:
+                raise CompareError(f"{figure} in run {run.name} has values at {', '.join(edp.values)}, "
+                                   f"not one at {TYPICAL}")
+            if found:
+                raise CompareError(f"{figure} in run {run.name} is {edp.values[TYPICAL][0]:g}, though {wrong.figure} "
+                                   f"says {found} of {count} decisions were wrong")
+            units.add(edp.unit)
+            points[variant] = Point(edp.values[TYPICAL][0], 0, count)
+        except CompareError as error:
+            problems += error.problems
+    if len(units) > 1:
+        problems.append(f"{figure}: the two runs give it in {' and '.join(sorted(units))}")
+    if problems:
+        raise CompareError(*problems)
+    return points
 
 
 # Gains
@@ -451,7 +537,11 @@ def stretch(runs) -> Stretch:
 class Sweeps:
     delay: dict[str, list[float]]
     energy: dict[str, list[float]]
-    edp: dict[str, list[float]]
+    points: dict[str, list[Point]]
+
+    @property
+    def edp(self) -> dict[str, list[float | None]]:
+        return {variant: [point.edp for point in points] for variant, points in self.points.items()}
 
 
 def sweeps(runs) -> Sweeps:
@@ -461,14 +551,17 @@ def sweeps(runs) -> Sweeps:
         found = [pair(runs, figure) for figure in figures]
         return {NINE: [item.nine[TYPICAL][0] for item in found], ELEVEN: [item.eleven[TYPICAL][0] for item in found]}
 
-    return Sweeps(typical(map(vdiff_delay, MILLIVOLTS)), typical(map(vdiff_energy, MILLIVOLTS)),
-                  typical(map(vcm_edp, VOLTS)))
+    found = [vcm_point(runs, volts) for volts in VOLTS]
+    points = {variant: [point[variant] for point in found] for variant in LATCHES}
+    return Sweeps(typical(map(vdiff_delay, MILLIVOLTS)), typical(map(vdiff_energy, MILLIVOLTS)), points)
 
 
 def least_edp(sweep: Sweeps, variant: str) -> tuple[float, float]:
-    edp = sweep.edp[variant]
-    index = min(range(len(edp)), key=edp.__getitem__)
-    return VOLTS[index], edp[index]
+    measured = [(edp, volts) for volts, edp in zip(VOLTS, sweep.edp[variant]) if edp is not None]
+    if not measured:
+        raise CompareError(f"the {LATCHES[variant]} decides wrong at every common mode, so it has no least EDP")
+    edp, volts = min(measured)
+    return volts, edp
 
 
 # Printed text
@@ -526,8 +619,13 @@ def text_report(runs, results: list[GainResult], row: Stretch, sweep: Sweeps) ->
     lines.append("")
     table = [["VCM V", "9T EDP fJ ps", "11T EDP fJ ps"]]
     for index, volts in enumerate(VOLTS):
-        table.append([f"{volts:.1f}", *(f"{sweep.edp[variant][index]:g}" for variant in LATCHES)])
+        table.append([f"{volts:.1f}", *(sweep.points[variant][index].describe() for variant in LATCHES)])
     lines += columns(table, left=0)
+    for variant, latch in LATCHES.items():
+        for volts, point in zip(VOLTS, sweep.points[variant]):
+            if point.edp is None:
+                lines.append(f"the {latch} decides wrong at VCM {volts:.1f} V: {point.wrong} of its {point.judged} "
+                             f"decisions at 1 mV, so it has no EDP there")
     for variant, latch in LATCHES.items():
         volts, edp = least_edp(sweep, variant)
         lines.append(f"least EDP of the {latch} at {TYPICAL}: VCM {volts:.1f} V, {edp:g} fJ ps")
@@ -595,9 +693,17 @@ def plot_vcm(sweep: Sweeps, path: Path):
 
     figure, axes = pyplot.subplots(figsize=(6, 4))
     for variant, latch in LATCHES.items():
-        line, = axes.plot(VOLTS, sweep.edp[variant], marker="o", label=latch)
-        volts, edp = least_edp(sweep, variant)
-        axes.plot([volts], [edp], marker="*", markersize=14, color=line.get_color())
+        edp = [math.nan if value is None else value for value in sweep.edp[variant]]
+        line, = axes.plot(VOLTS, edp, marker="o", label=latch)
+        volts, least = least_edp(sweep, variant)
+        axes.plot([volts], [least], marker="*", markersize=14, color=line.get_color())
+        for volts, point in zip(VOLTS, sweep.points[variant]):
+            if point.edp is None:
+                axes.plot([volts], [least], marker="x", markersize=10, color=line.get_color())
+                axes.annotate(f"{latch} decides wrong ({point.wrong} of {point.judged})", (volts, least),
+                              xytext=(0, -14), textcoords="offset points", ha="right", color=line.get_color(),
+                              fontsize=8)
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("VCM (V)")
     axes.set_ylabel("Energy-delay product at 1 mV (fJ ps)")
     axes.set_title(f"EDP against VCM at {TYPICAL}")

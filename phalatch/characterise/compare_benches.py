@@ -117,6 +117,8 @@ def vdiff_lines(folder, millivolts, expected: int, skip: int) -> list:
 
 
 def vcm_lines(folder, levels, expected: int, skip: int) -> list:
+    """Each common mode's figures, with wrong_vcm<v> counting the wrong decisions of its delay run and its energy
+    run, so that a point with no energy-delay product carries its reason in the report."""
     lines = []
     for level in levels:
         tag = f"vcm{level.replace('.', 'p')}"
@@ -135,6 +137,8 @@ def vcm_lines(folder, levels, expected: int, skip: int) -> list:
             lines.append(f"no edp_{tag}_fj_ps, since {' and '.join(reasons)}")
         else:
             lines.append(f"edp_{tag}_fj_ps = {delay_ps * energy_fj:.4f}")
+        lines.append(f"wrong_{tag} = {wrong + (delay_ps is None)}")
+    lines.append(f"judged = {expected + 1}")
     return lines
 
 

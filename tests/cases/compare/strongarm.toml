@@ -165,6 +165,62 @@ unit = "fJ ps"
 corners = ["tt"]
 reason = "the sweep runs at the typical corner only"
 
+
+[[spec]]
+name = "vcm_wrong_0p4"
+figure = "vcm.wrong_vcm0p4"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_0p5"
+figure = "vcm.wrong_vcm0p5"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_0p6"
+figure = "vcm.wrong_vcm0p6"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_0p7"
+figure = "vcm.wrong_vcm0p7"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_0p8"
+figure = "vcm.wrong_vcm0p8"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_0p9"
+figure = "vcm.wrong_vcm0p9"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_wrong_1p0"
+figure = "vcm.wrong_vcm1p0"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
+
+[[spec]]
+name = "vcm_judged"
+figure = "vcm.judged"
+stretch = true
+corners = ["tt"]
+reason = "the sweep runs at the typical corner only"
 [[spec]]
 name = "feedthrough"
 figure = "feedthrough.feedthrough_mv"

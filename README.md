@@ -27,10 +27,13 @@ Other targets (plain `make` lists them all):
 ```
 make mc              # 500 mismatch samples of the offset at tt, with a histogram
 make compare         # the 9T's gains over the 11T from both sign-off runs, into doc/
+make phases          # amplification time, gain and tau of both latches at every corner, on the same runs
 make all             # every layout and netlist, the primitives included
 make check-geometry  # guard ring and dummies of every layout CI builds
 make check-rules     # our own LU.b and wide-metal spacing on the same layouts
 ```
+
+`make phases` exits non-zero while any decision cannot be split into its phases. On the runs of 2026-12-26 three cannot (the slower decision of the 9T at ff_hot and ff_cold and of the 11T at ff_hot, where A minus A' still has the wrong sign when amplification ends), and `doc/comparison.rst` gives those corners from the threshold-free part of the split.
 
 ## Schematics
 
@@ -86,7 +89,7 @@ The pattern `ADB` draws the pair side by side as mirror images: A whole on the l
 
 ## Layout style
 
-Drain and source columns drop on Metal1 to Metal2 tracks beside the row, and the gates of each unit are joined by a poly bar and brought out to a track on the other side. Dummies have gate, source and drain tied to the body track. The 9T latch (`phalatch.blocks.compact`) is wired net by net in code: each A node runs on one Metal2 line under the PMOS row and one Metal3 riser over T5's drain, its INN half is drawn once in a cell of its own and placed as it is and mirrored, and CLK climbs on Metal4 to a strap over the n-well tie. The 11T joins the tracks of a net with Metal3 spines, one net at a time (`phalatch.blocks.router`). Both have their PMOS devices in one n-well tied along the top and a ptap ring round the whole cell.
+Drain and source columns drop on Metal1 to Metal2 tracks beside the row, and the gates of each unit are joined by a poly bar and brought out to a track on the other side. Dummies have gate, source and drain tied to the body track. Both latches (`phalatch.blocks.compact`) are wired net by net in code: each A node runs on one Metal2 line under the PMOS row and one Metal3 riser over the drain of the pair below it (T5 in the 9T, T3 in the 11T), the INN half is drawn once in a cell of its own and placed as it is and mirrored, and CLK climbs on Metal4 to a strap over the n-well tie. The 11T's CT3 and CT4 stand lifted in the n-well beside T1 and T2, so that B climbs only through the row of T3 and T4. Both have their PMOS devices in one n-well tied along the top and a ptap ring round the whole cell.
 
 ## Layout checks
 
@@ -94,7 +97,7 @@ Extraction sees neither a guard ring nor a dummy, so a latch without them would 
 
 ## Sizing
 
-`make sizing` runs the search of `phalatch.sizing` on ngspice sweeps of the kit's devices (cached in `build/kit/`) and writes its choice to `build/sizing/strongarm_9t.toml`. The committed copy in `phalatch/sizing/` is what the schematic and the layout read, and `signoff` checks that it equals a fresh search. The 9T's search runs a lumped transient model of the latch on the wiring of its adopted layout, `phalatch/sizing/wiring_9t.toml`, which `python3 -m phalatch.sizing.loop --variant 9t` writes after it has drawn, extracted and benched the search's choice until the choice repeats; the 11T's runs the earlier phase model on a wiring guess. `phalatch block strongarm` prints the figures at every corner: delay at 1 mV, the same with the tail's L doubled, energy, offset sigma by pair, reset residual and the memory it leaves at the input, and for the 9T the metastable level of A and the outputs there.
+`make sizing` runs the search of `phalatch.sizing` on ngspice sweeps of the kit's devices (cached in `build/kit/`) and writes its choice to `build/sizing/strongarm_$(VARIANT).toml`. The committed copy in `phalatch/sizing/` is what the schematic and the layout read, and `signoff` checks that it equals a fresh search. The 9T's search runs a lumped transient model of the latch on the wiring of its adopted layout, `phalatch/sizing/wiring_9t.toml`, which `python3 -m phalatch.sizing.loop --variant 9t` writes after it has drawn, extracted and benched the search's choice until the choice repeats. The 11T's search (`phalatch.sizing.spice_search`) simulates every candidate with the project's decks on a netlist written as extraction writes the latch, with the couplings of `phalatch/sizing/wiring_11t.toml`, which the loop writes in the same way (`--variant 11t`); `make sizing VARIANT=11t` searches the neighbourhood of the adopted sizes, about two minutes on seven cores (`JOBS`). `phalatch block strongarm` prints the 9T model's figures at every corner: delay at 1 mV, the same with the tail's L doubled, energy, offset sigma by pair, reset residual and the memory it leaves at the input, and the metastable level of A and the outputs there. For the 11T it prints none, since its search simulates each figure; `make sizing VARIANT=11t` prints them.
 
 ## Benches
 
@@ -118,7 +121,7 @@ The sign-off also runs two checks of our own on the extracted netlist: `capmatch
 
 ## Status
 
-Both latches are drawn as one half and that half's mirror image (`doc/strongarm.rst`): the 9T in the compact floorplan with the sizes of its transient-model search, the 11T still in the first mirrored floorplan. Neither is signed off yet: `make signoff` (`signoff run signoff/strongarm.toml -D variant=9t`) and `make signoff VARIANT=11t` both end in SIGNOFF OPEN. In the 9T run of 2026-12-25 the 9T is clean in DRC and LVS after RC extraction, its systematic offset lies within 0.043 mV at every corner, and delay (658 ps at ss_cold, against 700 ps), decisions, offset sigma over 40 samples (4.01 mV) and mean, leakage and area (291.8 um2) are met; energy (441 fJ at ff_hot, against 120 fJ) is not, and is out of reach after the recorded attempts. The 11T (its run of 2026-12-25 before this change) decides right at every corner and misses delay (966 ps at ss_cold) and energy (216 fJ). `signoff/pending` lists every unmet row with its figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) ends in SIGNOFF PASS, so the primitives are signed off. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as one half and that half's mirror image in the compact floorplan (`doc/strongarm.rst`), each with the sizes its own search chose on its own extracted wiring. Neither is signed off yet: `make signoff` (`signoff run signoff/strongarm.toml -D variant=9t`) and `make signoff VARIANT=11t` both end in SIGNOFF OPEN. In the 9T run of 2026-12-26 the 9T is clean in DRC and LVS after RC extraction, its systematic offset lies within 0.043 mV at every corner, and delay (658 ps at ss_cold, against 700 ps), decisions, offset sigma over 40 samples (4.01 mV) and mean, leakage and area (291.8 um2) are met; energy (441 fJ at ff_hot, against 120 fJ) is not, and is out of reach after the recorded attempts. In the 11T run of 2026-12-26 the 11T is clean in DRC and LVS, trips within 0.44 mV at every corner, and meets delay (640 ps at ss_cold), decisions, offset sigma (4.09 mV) and mean, leakage and area (286.7 um2); energy (216 fJ at ff_hot) is not met and is out of reach by charge alone. `signoff/pending` lists every unmet row with its figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) ends in SIGNOFF PASS, so the primitives are signed off. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
 
 `signoff run signoff/prims.toml` signs off each primitive on its own in its guard ring: the six ADB pairs, the statement's command lines, the mirror, the array, the transmission gate, the switches and a fixed sweep to the edges of the parameter ranges. `make draw SEED=N COUNT=N` draws random parameters, builds each draw and runs DRC and LVS on it, and prints the survivors. It is a score we run with a new seed now and then, not part of CI.
 
