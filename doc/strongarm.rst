@@ -559,9 +559,11 @@ layout). One round of the loop took CT3 and CT4 down to 0.5 um for 1.5 fJ, and
 B's memory at ss_hot rose to 0.103 mV. That round is why B's memory is now one
 of the search's aims.
 
-The search netlist and the schematic disagree. The schematic of the same
-table, given ``pre_layout=0`` and the same capacitors, decides at 603 ps at
-ss_cold where the search netlist takes 652 ps. xschem writes each pair as one
+The search netlist and the schematic disagree. In the test's case (the
+search's base sizes with T5 and T6 of 8 um, CT1 and CT2 of 2.5 um and T7 of
+12 um, on the 9T's wiring) the schematic of the same table, given
+``pre_layout=0`` and the same capacitors, decides at 603 ps at ss_cold where
+the search netlist takes 652 ps. xschem writes each pair as one
 card of two fingers, and the kit's model gives one such card a different result
 from two cards of one finger. We have not traced the parameter. The comparison
 stays in the tests as a listed miss, and schematic estimates of the delay read
