@@ -68,6 +68,17 @@ class Corner:
 
 TYPICAL = Corner("tt", 1.2, 27)
 
+# The locked corners, by the names the specification gives them
+CORNERS = {
+    "tt": TYPICAL,
+    "ss_hot": Corner("ss", 1.08, 125),
+    "ss_cold": Corner("ss", 1.08, -40),
+    "ff_hot": Corner("ff", 1.32, 125),
+    "ff_cold": Corner("ff", 1.32, -40),
+    "sf": Corner("sf", 1.2, 27),
+    "fs": Corner("fs", 1.2, 27),
+}
+
 
 def deck(bench, netlist, corner: Corner = TYPICAL, kit: kits.Kit | None = None) -> str:
     kit = kit or kits.load()

@@ -35,15 +35,7 @@ HIGH_V = 0.1
 # A rebuilt delay further than this from the measured one is flagged
 AGREEMENT = 0.10
 
-CORNERS = {
-    "tt": benches.Corner("tt", 1.2, 27),
-    "ss_hot": benches.Corner("ss", 1.08, 125),
-    "ss_cold": benches.Corner("ss", 1.08, -40),
-    "ff_hot": benches.Corner("ff", 1.32, 125),
-    "ff_cold": benches.Corner("ff", 1.32, -40),
-    "sf": benches.Corner("sf", 1.2, 27),
-    "fs": benches.Corner("fs", 1.2, 27),
-}
+CORNERS = benches.CORNERS
 VARIANTS = ("9t", "11t")
 SIMULATIONS = 2
 

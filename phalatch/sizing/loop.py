@@ -23,15 +23,8 @@ AGREEMENT = 0.05            # model against bench, delay at ss_cold and energy a
 MEMORY_LIMIT_MV = 0.1       # reset memory referred to the input
 MEMORY_AND_OFFSET_MV = 0.6  # memory plus the worst systematic offset, so that -1 mV after +1 mV keeps 0.4 mV
 
-BENCH_CORNERS = {
-    "ss_cold": benches.Corner("ss", 1.08, -40),
-    "ss_hot": benches.Corner("ss", 1.08, 125),
-    "ff_hot": benches.Corner("ff", 1.32, 125),
-    "ff_cold": benches.Corner("ff", 1.32, -40),
-    "tt": benches.Corner("tt", 1.2, 27),
-    "sf": benches.Corner("sf", 1.2, 27),
-    "fs": benches.Corner("fs", 1.2, 27),
-}
+BENCH_CORNERS = {name: benches.CORNERS[name] for name in ("ss_cold", "ss_hot", "ff_hot", "ff_cold", "tt", "sf",
+                                                        "fs")}
 MEMORY_CORNERS = ("ss_hot", "ss_cold")
 
 NET_ORDER = ("a_p", "a_n", "b_p", "b_n", "tail", "OUTP", "OUTN")
@@ -443,7 +436,8 @@ def run(variant="9t", out="build/sizing_loop", start=None, rounds=ROUNDS, candid
     say(f"verdict: {'model and benches agree within 5% and the reset checks pass' if passed else 'MISS'}")
     path = sizing.write_sizes(final.sizes, variant, out, [
         f"sizing loop, {len(history)} rounds, {'settled' if settled else 'not settled'}, "
-        f"{'agreed' if passed else 'missed'} with the benches on {relative(final.netlist)}"])
+        f"{'agreed' if passed else 'missed'} with the benches on {relative(final.netlist)}"], GENERATOR,
+        "the sizing loop's choice")
     say(f"wrote {relative(path)}")
 
     # the search reads the settled layout's wiring, so that make sizing gives the same choice
