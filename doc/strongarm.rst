@@ -555,7 +555,7 @@ about two minutes on seven cores.
 From a full swing the reset leaves 0.0245 mV on A minus A' at ss_hot (0.013 mV
 at the input with the measured gain of 1.9) and 0.0058 mV at ss_cold, and B
 minus B' moves by 0.0005 and 0.0025 mV (the loop's benches on the adopted
-layout). One round of the loop took CT3 and CT4 down to 0.5 um for 1.5 fJ, and
+layout, run of 2026-12-26). One round of the loop took CT3 and CT4 down to 0.5 um for 1.5 fJ, and
 B's memory at ss_hot rose to 0.103 mV. That round is why B's memory is now one
 of the search's aims.
 
@@ -934,13 +934,15 @@ energy of any 11T that meets every other row.
 The energy row is out of reach for the 11T by charge alone. Each decision
 empties the losing A node and both B nodes, which CT1 or CT2 and CT3 and CT4
 then fill from VDD, and charges the 10 fF load. With the capacitance of each
-net from the wiring table (device and wiring at tt), that is VDD^2 (10 fF +
+net from the wiring bench (device and wiring at tt) of the strongarm-11t run
+and of attempt 2's run, both of 2026-12-26, that is VDD^2 (10 fF +
 C_A + 2 C_B) = 1.32^2 x (10 + 29.4 + 2 x 21.6) fF = 143.9 fJ at ff_hot on the
 adopted sizes, and 1.32^2 x (10 + 24.3 + 2 x 18.0) fF = 122.5 fJ even with the
 first sizes of attempt 2, which miss the delay row by 119 ps. The input pair
 cannot shrink much, because it sets the offset (3.28 mV of the search's
-3.94 mV at these sizes, against 4.09 mV over 40 samples). The energy bench split by branch agrees: on the adopted 11T at
-ff_hot CT3 and CT4 draw 89.6 fJ, T1 and T2 60.9 fJ, CT1 and CT2 33.3 fJ, the
+3.94 mV at these sizes, against 4.09 mV over 40 samples). The energy bench
+split by branch agrees (``phalatch.characterise.energy_split`` on the adopted
+11T's extraction at ff_hot, run of 2026-12-26): CT3 and CT4 draw 89.6 fJ, T1 and T2 60.9 fJ, CT1 and CT2 33.3 fJ, the
 inverters 14.5 fJ and the load 17.4 fJ of 215.7 fJ.
 
 Energy by branch
