@@ -664,7 +664,10 @@ Rows of the specification
      - 346 mV (ff_cold)
      - 20 mV
 
-Both latches meet the delay row and miss the energy row. The 11T's systematic
-offset of 0.44 mV at ff_hot is close to our own limit. The sizing attempts
-of both latches are recorded in the StrongARM latch notes, section Sizing
-attempts.
+Both latches meet the delay row and miss the energy row. The delay row
+holds with the inputs driven from ideal sources and CLK from an ideal pulse
+with 20 ps edges. At ss_cold both latches miss it when the inputs are driven
+through 1 kOhm or more, or when CLK comes from sg13g2_buf_1, and the 9T also
+misses it with CLK from sg13g2_buf_2. The 11T's systematic offset of 0.44 mV
+at ff_hot is close to our own limit. The sizing attempts of both latches are
+recorded in the StrongARM latch notes, section Sizing attempts.

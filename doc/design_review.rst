@@ -388,3 +388,17 @@ It concerns the noise bench.
        result is kept only as the comparison.
      - Not built yet. The rule is written into the pending row
        ``phalatch:bench:noise``.
+
+Drive of the delay row
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 95
+
+   * - Id
+     - Case
+   * - D1
+     - The delay bench drives the inputs from ideal sources and CLK with 20 ps
+       edges. Through 1 kOhm, or with CLK from sg13g2_buf_1, both latches miss
+       700 ps at ss_cold. The documents state that drive.

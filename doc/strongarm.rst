@@ -574,7 +574,11 @@ Measured after extraction
 
 The strongarm-9t sign-off run of 2026-12-25 with the adopted sizes, at every
 locked corner. The delay bench uses a 4 ns evaluation phase, so a latch slower
-than the 500 MHz half-period still gives its delay.
+than the 500 MHz half-period still gives its delay. It drives the inputs from
+ideal sources and CLK from an ideal pulse with 20 ps edges, and the delay row
+holds only with a drive close to that one. At ss_cold both latches miss it
+when the inputs are driven through 1 kOhm or more, or when CLK comes from
+sg13g2_buf_1, and the 9T also misses it with CLK from sg13g2_buf_2.
 
 .. list-table::
    :header-rows: 1

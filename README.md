@@ -121,7 +121,7 @@ The sign-off also runs two checks of our own on the extracted netlist: `capmatch
 
 ## Status
 
-Both latches are drawn as one half and that half's mirror image in the compact floorplan (`doc/strongarm.rst`), each with the sizes its own search chose on its own extracted wiring. Neither is signed off yet: `make signoff` (`signoff run signoff/strongarm.toml -D variant=9t`) and `make signoff VARIANT=11t` both end in SIGNOFF OPEN. In the 9T run of 2026-12-26 the 9T is clean in DRC and LVS after RC extraction, its systematic offset lies within 0.043 mV at every corner, and delay (658 ps at ss_cold, against 700 ps), decisions, offset sigma over 40 samples (4.01 mV) and mean, leakage and area (291.8 um2) are met; energy (441 fJ at ff_hot, against 120 fJ) is not, and is out of reach after the recorded attempts. In the 11T run of 2026-12-26 the 11T is clean in DRC and LVS, trips within 0.44 mV at every corner, and meets delay (640 ps at ss_cold), decisions, offset sigma (4.09 mV) and mean, leakage and area (286.7 um2); energy (216 fJ at ff_hot) is not met and is out of reach by charge alone. `signoff/pending` lists every unmet row with its figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) ends in SIGNOFF PASS, so the primitives are signed off. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
+Both latches are drawn as one half and that half's mirror image in the compact floorplan (`doc/strongarm.rst`), each with the sizes its own search chose on its own extracted wiring. Neither is signed off yet: `make signoff` (`signoff run signoff/strongarm.toml -D variant=9t`) and `make signoff VARIANT=11t` both end in SIGNOFF OPEN. In the 9T run of 2026-12-26 the 9T is clean in DRC and LVS after RC extraction, its systematic offset lies within 0.043 mV at every corner, and delay (658 ps at ss_cold, against 700 ps), decisions, offset sigma over 40 samples (4.01 mV) and mean, leakage and area (291.8 um2) are met; energy (441 fJ at ff_hot, against 120 fJ) is not, and is out of reach after the recorded attempts. In the 11T run of 2026-12-26 the 11T is clean in DRC and LVS, trips within 0.44 mV at every corner, and meets delay (640 ps at ss_cold), decisions, offset sigma (4.09 mV) and mean, leakage and area (286.7 um2); energy (216 fJ at ff_hot) is not met and is out of reach by charge alone. The delay figures hold with the inputs driven from ideal sources and CLK from an ideal pulse with 20 ps edges. At ss_cold both latches fail the 700 ps row when the inputs are driven through 1 kOhm or more, or when CLK comes from sg13g2_buf_1, and the 9T also fails it with CLK from sg13g2_buf_2. `signoff/pending` lists every unmet row with its figures. The comparison of the two latches is in `doc/comparison.rst`. The primitives' sign-off (`signoff/prims.toml`, 20 cells) ends in SIGNOFF PASS, so the primitives are signed off. The geometry check and both rule scripts find nothing on any layout CI builds (`make check-geometry` and `make check-rules` of 2026-12-25). The cross-quad pattern and the pass array are not built yet. The design review table is in `doc/design_review.rst`.
 
 `signoff run signoff/prims.toml` signs off each primitive on its own in its guard ring: the six ADB pairs, the statement's command lines, the mirror, the array, the transmission gate, the switches and a fixed sweep to the edges of the parameter ranges. `make draw SEED=N COUNT=N` draws random parameters, builds each draw and runs DRC and LVS on it, and prints the survivors. It is a score we run with a new seed now and then, not part of CI.
 
